@@ -9,7 +9,7 @@ MAIN    := signoff/modulator.toml
 B       ?=
 C       ?= tt
 
-.PHONY: all deps demo test pytest signoff bench clean
+.PHONY: all deps demo handover test pytest signoff bench clean
 
 all: test
 
@@ -17,25 +17,37 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # ------------------------------------------------------------------------------
-# hand-over run at the typical corner
+# hand-over runs at the typical corner
 # ------------------------------------------------------------------------------
 
 LEAVES  := bias ladder clkgen ota1 int1_sc trim ota2 int2_sc summer comparator
 MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
-DEMO    := build/demo
+RUN     := $(PYTHON) -m jerkfree.wholerun benches/handover.sp
 
-# The demo runs the hand-over deck outside signoff at tt, about 75 minutes of one thread.
-demo: deps
-	rm -rf $(DEMO) && mkdir -p $(DEMO)
-	cat $(LEAVES:%=circuit/%.spice) > $(DEMO)/cells.spice
+define setup
+	rm -rf $(1) && mkdir -p $(1)
+	cat $(LEAVES:%=circuit/%.spice) > $(1)/cells.spice
 	printf '%s\n' ".lib $(MODELS)/models/cornerMOSlv.lib mos_tt" ".lib $(MODELS)/models/cornerRES.lib res_typ" \
-	  ".lib $(MODELS)/models/cornerCAP.lib cap_typ" ".option method=gear" ".temp 27" ".param vdd=1.2" > $(DEMO)/header.spice
-	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" $(patsubst %,"osdi %",$(wildcard $(MODELS)/osdi/*.osdi)) > $(DEMO)/.spiceinit
-	SPICE_USERINIT_DIR=$(abspath $(DEMO)) SIGNOFF_DIR=$(DEMO) SIGNOFF_HEADER=$(abspath $(DEMO))/header.spice \
-	  SIGNOFF_NETLIST=$(abspath $(DEMO))/cells.spice SIGNOFF_VDD=1.2 \
-	  $(PYTHON) -m jerkfree.segments benches/handover.sp --cycles 656 --density density_err_pct:0.375:144:512 \
-	  --density cal_density_err_pct:0.5:64:16 --waveform handover.txt
-	$(PYTHON) -m jerkfree.demo $(DEMO)/handover.txt build/handover.png
+	  ".lib $(MODELS)/models/cornerCAP.lib cap_typ" ".option method=gear" ".temp 27" ".param vdd=1.2" > $(1)/header.spice
+	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" $(patsubst %,"osdi %",$(wildcard $(MODELS)/osdi/*.osdi)) > $(1)/.spiceinit
+endef
+
+environment = SIGNOFF_DIR=$(1) SIGNOFF_HEADER=$(abspath $(1))/header.spice SIGNOFF_NETLIST=$(abspath $(1))/cells.spice SIGNOFF_VDD=1.2
+
+# The demo shortens the sequence to 96 cycles (8 of RSTI, search steps of 2,
+# 8 cycles after release, 64 counted), a few minutes of one thread.
+demo: deps
+	$(call setup,build/demo)
+	$(call environment,build/demo) $(RUN) --cycles 96 --param rst=8 --param step=2 \
+	  --density density_err_pct:0.375:32:64 --waveform handover.txt
+	$(PYTHON) -m jerkfree.demo build/demo/handover.txt build/demo.png --reset 8 --step 2 --settle 8 --measured 64
+
+# The whole 656-cycle sequence of the handover bench, about 25 minutes of one thread.
+handover: deps
+	$(call setup,build/handover)
+	$(call environment,build/handover) $(RUN) --cycles 656 \
+	  --density density_err_pct:0.375:144:512 --waveform handover.txt
+	$(PYTHON) -m jerkfree.demo build/handover/handover.txt build/handover.png
 
 # ------------------------------------------------------------------------------
 # measurement tests, then sign-off of every configuration

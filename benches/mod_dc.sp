@@ -26,11 +26,8 @@ RTMAG5 tmags  tmag5  1k
 * analysis
 * ------------------------------------------------------------------------------
 
-* The segment driver (python3 -m jerkfree.segments) replaces this analysis. It
-* runs the deck in segments of 8 cycles, each restarted from the node voltages
-* of the last, with rshunt 1e12 and gmin 1e-11 because idle plates are held
-* only by capacitors and open switches.
-.option rshunt=1e12 gmin=1e-11
-.tran 2n {544*period} 0 20n
+* python3 -m jerkfree.wholerun runs this deck in one analysis and goes on
+* from the last mid-phase-2 state if ngspice stops.
+.tran {period/4} {544*period} 0 20n
 
 .end

@@ -7,6 +7,13 @@
 .param uin   = 0.125
 .param tctl  = 30n
 
+* charge probe on the bench supply, outside the modulator
+* CQ integrates the current that VSUP delivers, 1 V for each uC. It starts at
+* 1 V so that its own charge never sets the time step.
+FQ     qsup   0  VSUP 1
+CQ     qsup   0  1u
+.ic v(qsup)=1
+
 VRSTI  rstis  0  pwl(0 {vdd} {4*period + tctl} {vdd} {4*period + tctl + edge} 0)
 RRSTI  rstis  rsti   1k
 VCAL   cals   0  0
@@ -25,11 +32,8 @@ RTMAG5 tmags  tmag5  1k
 * analysis
 * ------------------------------------------------------------------------------
 
-* The segment driver (python3 -m jerkfree.segments) replaces this analysis. It
-* runs the deck in segments of 8 cycles, each restarted from the node voltages
-* of the last, with rshunt 1e12 and gmin 1e-11 because idle plates are held
-* only by capacitors and open switches.
-.option rshunt=1e12 gmin=1e-11
-.tran 2n {80*period} 0 20n
+* python3 -m jerkfree.wholerun runs this deck in one analysis and goes on
+* from the last mid-phase-2 state if ngspice stops.
+.tran {period/4} {80*period} 0 20n
 
 .end

@@ -2,39 +2,44 @@
 # demo.py    ones-density and int1 output of the hand-over run
 # ------------------------------------------------------------------------------
 
+import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
-RESET, CALIBRATION, SETTLING, MEASURED = 16, 64, 64, 512
-
-
-def read_cycles(path):
-    """cycle, bit and x1 columns that the segment driver writes."""
+def read_cycles(path, length):
+    """cycle, bit and x1 columns that the whole-run driver writes."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ValueError(f"{path}: {error}") from None
-    if data.shape[1] != 3 or len(data) < RESET + CALIBRATION + SETTLING + MEASURED:
-        raise ValueError(f"{path}: not a whole hand-over run")
+    if data.shape[1] != 3 or len(data) < length:
+        raise ValueError(f"{path}: not a whole hand-over run of {length} cycles")
     return data[:, 1].astype(bool), data[:, 2]
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m jerkfree.demo CYCLES_FILE PNG", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m jerkfree.demo")
+    parser.add_argument("cycles_file")
+    parser.add_argument("png")
+    parser.add_argument("--reset", type=int, default=16, help="cycles of RSTI")
+    parser.add_argument("--step", type=int, default=8, help="cycles of one search step in CAL")
+    parser.add_argument("--settle", type=int, default=64, help="cycles from release to the window")
+    parser.add_argument("--measured", type=int, default=512, help="cycles in the window")
+    args = parser.parse_args(argv)
+    release = args.reset + 8 * args.step
+    start = release + args.settle
     try:
-        bits, x1 = read_cycles(Path(argv[0]))
+        bits, x1 = read_cycles(Path(args.cycles_file), start + args.measured)
     except ValueError as error:
         print(f"demo: {error}", file=sys.stderr)
         return 1
-    start = RESET + CALIBRATION + SETTLING
-    before = bits[RESET + CALIBRATION - 16:RESET + CALIBRATION]
-    after = bits[start:start + MEASURED]
-    print(f"ones-density in CAL, last 16 cycles:       {np.mean(before):.4f} (inputs shorted, ideal 0.5)")
-    print(f"ones-density after hand-over, 512 cycles:  {np.mean(after):.4f} (-1/4 full scale, ideal 0.375)")
+    # the last two steps of CAL hold code 32 with the inputs shorted
+    before = bits[release - 2 * args.step:release]
+    after = bits[start:start + args.measured]
+    print(f"ones-density in CAL, last {before.size} cycles:  {np.mean(before):.4f} (inputs shorted, ideal 0.5)")
+    print(f"ones-density after hand-over, {after.size} cycles:  {np.mean(after):.4f} (-1/4 full scale, ideal 0.375)")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -45,7 +50,7 @@ def main(argv):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, dpi=80)
     top.plot(cycles, x1 * 1e3, lw=0.8)
     top.set_ylabel("x1 (mV, diff.)")
-    for edge, label in ((RESET, "CAL"), (RESET + CALIBRATION, "release"), (start, "window")):
+    for edge, label in ((args.reset, "CAL"), (release, "release"), (start, "window")):
         for axis in (top, bottom):
             axis.axvline(edge, color="grey", lw=0.6, ls="--")
         top.text(edge + 3, top.get_ylim()[1] * 0.8, label, fontsize=7)
@@ -56,9 +61,9 @@ def main(argv):
     bottom.set_xlabel("clock cycle")
     figure.suptitle("hand-over run, schematic, tt", fontsize=9)
     figure.tight_layout()
-    Path(argv[1]).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(argv[1])
-    print(f"wrote {argv[1]}")
+    Path(args.png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.png)
+    print(f"wrote {args.png}")
     return 0
 
 

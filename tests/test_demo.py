@@ -20,6 +20,19 @@ def test_densities_before_and_after(tmp_path, capsys):
     assert (tmp_path / "out.png").stat().st_size > 1000
 
 
+def test_short_sequence_windows(tmp_path, capsys):
+    # 8 cycles of RSTI, steps of 2, release at 24, window from 32 for 64 cycles
+    bits = np.zeros(96, dtype=int)
+    bits[20:24] = [1, 0, 1, 1]
+    bits[32:32 + 16] = 1
+    path = tmp_path / "short.txt"
+    np.savetxt(path, np.column_stack([np.arange(96), bits, np.zeros(96)]))
+    arguments = [str(path), str(tmp_path / "short.png"), "--reset", "8", "--step", "2", "--settle", "8", "--measured", "64"]
+    assert demo.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "last 4 cycles:  0.7500" in printed and "64 cycles:  0.2500" in printed
+
+
 def test_short_run_fails(tmp_path):
     path = tmp_path / "handover.txt"
     np.savetxt(path, np.zeros((10, 3)))
