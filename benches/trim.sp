@@ -144,7 +144,7 @@ XS     VDD VSS INP INN OUTP OUTN X2P X2N VCM PH1 PH1B PH1E PH1EB PH2 PH2B PH2E P
 * ------------------------------------------------------------------------------
 
 .option reltol=1e-5
-.tran 1n {44*tper-toff} 0 2n
+.tran 1n {44*tper-toff} 0 5n
 .save v(OUTP) v(OUTN) v(SUMP) v(SUMN) v(VREFP) v(VREFN)
 
 .control

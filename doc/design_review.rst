@@ -89,9 +89,8 @@ is listed as pending, and the part stands in ``signoff/pending``.
        counts every phase. The search is judged on the model.
      - Bench ``handover``: 16 cycles of RSTI, 64 of CAL with a shortened
        search, 64 after release and 512 measured, 656 in all (row
-       ``handover``). The run needs about 90 minutes at tt and is bounded at
-       40 in CI, so the row is open. The search on the model and the run
-       with the logic in the loop are pending.
+       ``handover``, at tt in CI). The search on the model and the run with
+       the logic in the loop are pending.
    * - R8
      - serious
      - Eight whole-circuit runs go into each CI run, and at 1.5 times the
@@ -99,10 +98,11 @@ is listed as pending, and the part stands in ``signoff/pending``.
      - Budget of 1.6 s a cycle, measured first at ss_cold, and the runs go
        side by side on 8 cores.
      - The cost a cycle, first tried with a 32-cycle run at ss_cold, and the
-       CPU time of each whole-circuit run are recorded in the design notes.
-       The budget is missed (4.3 s a cycle at tt without segment reruns,
-       6.5 s with them) and
-       stands in the pending list.
+       CPU time of each whole-circuit run are recorded in the design notes,
+       and the whole-circuit benches print ``cpu_s_per_cycle``. The budget
+       is missed (1.96 s a cycle at tt on a quiet machine, about 2.5 s with
+       the other whole-circuit runs beside it) and stands in the pending
+       list.
    * - R9
      - minor
      - The quantization term was underestimated, so the SNDR estimate fell
@@ -154,3 +154,72 @@ written and are covered as follows.
      - Project row ``trim_weights`` holds each measured weight within
        0.25 step of its binary value. Passing the weights to the
        calibration model is pending with the model.
+
+3 Review of the first transistor modulator
+==========================================
+
+The first whole modulator on transistors was read as a design review, with
+the noise estimate and the whole-circuit runs repeated at tt. The findings
+whose fix belongs to the corner, noise and layout work are pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 24 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - L1
+     - serious
+     - The noise estimate integrated the summing-node voltage, whose tail
+       above 100 MHz never settles, left out the charge of the active trim
+       units and the ladder's own noise.
+     - Pending: the sampled term from the charge that leaves the summing
+       node, flicker times 1 + Ct/Cs1, the ladder in the noise bench.
+     - Pending: bench ``noise`` and tests of the estimate with known
+       answers.
+   * - L2
+     - serious
+     - Once estimated correctly the noise misses at every code, with the
+       input pair's flicker the largest term.
+     - Pending: ota1 resized for flicker and noise factor, Cs1 kept at
+       2.5 pF, no chopping.
+     - Pending: benches ``noise``, ``ota1`` and ``settle`` at every corner.
+   * - L3
+     - serious
+     - The segment driver simulated every segment twice and added up a
+       cumulative time, so the CPU figures were 2 to 3 times too high.
+     - One analysis a run. ``python3 -m jerkfree.wholerun`` strips the
+       deck's own analysis, measures and control block, and counts the
+       analysis time of every attempt.
+     - Test ``test_run_deck_holds_one_analysis`` and the restart tests in
+       tests/test_wholerun.py. The benches print ``cpu_s_per_cycle``, and
+       the design notes give the CPU table measured again.
+   * - L4
+     - serious
+     - Plain whole-circuit runs stopped with 'timestep too small' when the
+       step had grown to a few ns as an internal edge arrived.
+     - Breakpoint sources after each clock edge in the fixture, itl4 = 1000,
+       unsegmented runs. A stop that still comes is met by going on from the
+       last mid-phase-2 state with a smaller tmax for 16 cycles, and is
+       counted in the figure ``stops``.
+     - Benches ``mod_dc`` at every corner and ``handover`` and ``supply`` at
+       tt in CI, one analysis each unless a stop is printed.
+   * - L5
+     - minor
+     - 25 fF on each StrongARM regeneration node slows the decision and
+       widens the metastable window.
+     - Pending: removal now that breakpoints sit at the decision, if 1 mV
+       decisions stay right at every corner.
+     - Pending: bench ``comparator`` (rows ``comparator_wrong`` and
+       ``comparator_decide``).
+   * - L6
+     - minor
+     - ``make demo`` ran the 656-cycle hand-over deck, about 75 minutes.
+     - ``make demo`` runs the hand-over sequence shortened to 96 cycles
+       (8 of RSTI, search steps of 2 cycles, 64 counted), and
+       ``make handover`` runs the whole deck.
+     - ``make demo`` took 3 minutes 47 seconds at tt with five other runs on
+       the machine and printed 0.5000 in CAL and 0.3750 after hand-over.

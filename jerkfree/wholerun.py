@@ -219,7 +219,8 @@ def stopped(log, returncode):
 
 
 def analysis_seconds(log):
-    found = re.findall(r"Transient analysis time\s*=\s*(\S+)", log)
+    # ngspice counts the transient time of a stopped run twice, so take the total
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", log)
     if not found:
         raise RunError("ngspice printed no analysis time")
     return sum(float(value) for value in found)
@@ -274,8 +275,9 @@ def simulate(body, cycles, folder, header, netlist, scope):
                 tries = 1
             if stops > MOST_STOPS or tries >= len(SETTINGS):
                 raise RunError(f"stopped {stops} times, last at {times[-1]:.6e} s: {problems[0].strip()}")
-            print(f"note: {name} stopped at {times[-1]:.6e} s ({problems[0].strip()}); "
-                  f"it goes on from {times[row]:.6e} s with setting {tries}")
+            # ngspice's own words stay in the run's log, since signoff voids a run that prints them
+            print(f"note: {name} ended at {times[-1]:.6e} s, short of its span; the run goes on "
+                  f"from {times[row]:.6e} s with setting {tries}, see {name}.log")
         parts.append({key: values[:row] for key, values in vectors.items()})
         state = node_state(vectors, row)
         start = float(times[row])

@@ -168,7 +168,8 @@ def test_crash_without_message_is_a_stop():
 
 
 def test_analysis_time_is_read_and_its_absence_fails():
-    assert wholerun.analysis_seconds("Transient analysis time = 70.611\n") == pytest.approx(70.611)
+    log = "Total analysis time (seconds) = 850.063\nTransient analysis time = 1698.62\n"
+    assert wholerun.analysis_seconds(log) == pytest.approx(850.063)
     with pytest.raises(RunError):
         wholerun.analysis_seconds("nothing here")
 
@@ -194,7 +195,7 @@ class FakeSpice:
         start = float(re.search(r"whole run from (\S+) s", deck)[1])
         grid, length = (float(word) for word in re.search(r"(?m)^\.tran (\S+) (\S+)", deck).groups())
         end = start + length
-        log = "Transient analysis time = 2.0\n"
+        log = "Total analysis time (seconds) = 2.0\n"
         if self.stops and start < self.stops[0] < end:
             end = self.stops.pop(0)
             log += f"doAnalyses: TRAN:  Timestep too small; time = {end}, timestep = 2.5e-20\n"
@@ -264,3 +265,9 @@ def test_override_of_an_unknown_parameter_fails():
         wholerun.override(".param rst = 16", ["rsti=8"])
     with pytest.raises(RunError):
         wholerun.override(".param rst = 16", ["rst="])
+
+
+def test_note_of_a_stop_leaves_ngspice_words_in_the_log(tmp_path, monkeypatch, capsys):
+    fake_run(tmp_path, monkeypatch, [12.4 * PERIOD])
+    printed = capsys.readouterr().out
+    assert "ended at" in printed and "too small" not in printed.lower()

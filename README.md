@@ -91,11 +91,11 @@ The project needs the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45, Python 3 and `s
 The first two commands do all set-up on a fresh machine that has the PDK and the tools, including the Python packages (numpy, scipy, pytest, matplotlib):
 
 ```
-make demo     # hand-over run at tt (about 75 minutes), densities before and after hand-over, build/handover.png
+make demo     # hand-over sequence shortened to 96 cycles at tt (about 4 minutes), densities before and after hand-over, build/demo.png
 make test     # pytest of the measurement code, then signoff run on every configuration in signoff/
 ```
 
-One bench at one corner runs with `make bench B=trim C=ss_cold`; an unknown name stops with the list of valid ones.
+One bench at one corner runs with `make bench B=trim C=ss_cold`, and an unknown name stops with the list of valid ones. `make handover` runs the whole 656-cycle hand-over deck at tt (about 25 minutes) and writes build/handover.png.
 
 ## 4 Contents
 
@@ -105,7 +105,7 @@ The table below lists where each part of the design lives.
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a leaf (bias, ladder, clkgen, ota1, int1_sc, trim, ota2, int2_sc, summer, comparator) and the levels int1, int2 and sdm |
 | benches/ | plain ngspice testbenches, one for each row of the specification and for the review findings |
-| jerkfree/ | the project's own measurement code (ones-density, noise estimate) |
+| jerkfree/ | the project's own measurement code (whole-circuit run driver with ones-density and supply current, noise estimate, demo plot, results tables) |
 | tests/ | pytest of the measurement code, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table and design notes |

@@ -7,9 +7,10 @@ Each entry is a failure met while the first transistor-level modulator was built
 1. **RSTI dragged the ladder.** In the first assembly the operating point put VCM at 0.755 V instead of 0.600 V. RSTI ties both OTA outputs to VCM through switches, and at the operating point the SC common-mode feedback has no DC path, so CMC floated near 0.2 V and each OTA pushed its surplus current into the ladder (about 12 kΩ at the VCM tap). RSTI now also ties CMC to CMB in both integrators, which holds each OTA at its replica bias during reset and gives the operating point a defined CMC. The shift fell to 68 mV during reset and vanishes once RSTI is released.
 2. **Nodes held by capacitors alone.** Idle trim plates, the summer top plate and the sampling plates in the gaps are held only by capacitors and open switches. Every whole-circuit deck sets `.option rshunt=1e12` (1 pA at 1 V), which is below the junction leakage of the switches and moves an idle 27.8 fF plate by less than 40 mV in a millisecond.
 3. **Ladder nodes on resistor bodies alone.** The first ladder string had 22 unit rppd devices, and a whole-circuit operating point without rshunt warned of a singular matrix at a node between them, which only the resistor models' own small capacitances held. Each segment is now one rppd of the summed length (R(l) = 256.9 Ω/µm·l + 70 Ω, fitted at the typical corner), with the two matched units kept for VTP–VCM–VTN. The taps are unchanged (VTP − VTN 44.98 mV at tt, bench ladder) and 17 devices fewer are simulated. The warning was not seen again in runs with rshunt, with either ladder.
-4. **Timestep too small at phase edges.** Whole-circuit runs stop with 'timestep too small' at a phase edge, with a new cycle each time a setting changes: after 1 to 13 cycles at ss_cold with the first clock generator, after 12 to 80 cycles with the second. The runs that located it, all at ss_cold unless named, were these. Phases from ideal sources, directly or through 1 kΩ, ran 64 cycles (an experiment, never a bench). The clock generator alone with its loads ran 128 cycles. The ladder as ideal resistors, ideal references, a different DAC switch, caps on the comparator nodes, a faster PHC, KLU, reltol 1e-4, tmax 5 ns and 10 ns, and backward Euler all stopped later or earlier, but stopped. ngspice names the first node in its list that fails to converge (vrefp), which says little. The cause inside the kit's PSP model or ngspice was not found.
-   The whole-circuit benches therefore run in segments of 8 cycles (python3 -m jerkfree.segments). Each segment starts in the middle of phase 2 from the node voltages that the last one ended with (.ic, so the operating point restores every capacitor's charge), and a segment that stops is rerun from the same state with the next setting of a fixed list (KLU, tmax 10 ns, backward Euler and others). Only segments that finish give figures, and the count of reruns is printed with them.
-5. **Cost of a cycle.** ngspice sets tmax to tstep unless it is given, which alone costs 1953 steps a cycle at tstep 1 ns. The whole-circuit runs use tmax 20 ns and the default reltol, since reltol 1e-4 triples the iterations. Even so a cycle costs about 1300 Newton iterations at 2.9 ms each (about 310 PSP devices), so the 1.6 s budget a cycle is missed by a factor of 2.5 to 3 (section 3).
+4. **Timestep too small at phase edges.** Plain whole-circuit runs stopped with 'timestep too small' at a phase edge every few tens of cycles, at a new cycle each time a setting changed. Ideal phases, the clock generator alone, an ideal ladder and references, KLU, reltol 1e-4, tmax 5 and 10 ns and backward Euler all moved the stop without removing it. The stop comes where the step has grown to a few ns just as an internal edge arrives (a delayed clock phase 25 to 39 ns after CLK rises, the comparator decision 3 to 8 ns after CLK falls), and the OSDI devices have no predictor, so each retry starts from a diverged iterate.
+   The fix is eight breakpoint sources in benches/sdm_fixture.spice, PULSE sources that drive 1 MΩ and nothing else and put corners 2 to 56 ns after both clock edges, with `.option itl4=1000`. Without them a 32-cycle run at tt stopped at cycle 12.5. With them, and tmax 20 ns, 544 cycles at tt finished with no stop and a ones-density of exactly 0.625. At ss_cold and ff_hot the same runs still stopped once, at cycles 181 and 232, and the 656-cycle hand-over run at tt stopped at cycle 602.
+5. **The segment driver ran every segment twice.** Its decks held .meas lines and a .control block with `run`, so `ngspice -b` simulated each segment again, and the CPU figures of the first design notes were 2 to 3 times too high. The segments are gone. `python3 -m jerkfree.wholerun` runs each whole-circuit deck in one analysis with every node saved on a quarter-period grid (`.option interp`). When ngspice stops, the run goes on from the last mid-phase-2 state (.ic on every node, PWL sources and the clock shifted) with a smaller tmax for 16 cycles and then with the plain setting again. The stops are counted and printed as `stops`, and every attempt is counted in `cpu_s_per_cycle`. A 40-cycle run at tt without breakpoints, which stopped at cycle 12.5 and went on from cycle 11.75, gave a ones-density of 0.625 over cycles 8 to 40.
+6. **Supply charge.** A segment boundary once cut a cycle's supply charge in two. The supply bench now integrates the VSUP current on a charge probe beside the bench supply (a CCCS into 1 µF that starts at 1 V, so its own charge never sets the time step), and the mean current is the probe's rise over whole cycles.
 
 ## 2 Blocks
 
@@ -44,18 +45,25 @@ Each entry is a failure met while the first transistor-level modulator was built
 
 ## 3 CPU time of the whole-circuit benches
 
-The table gives the CPU time of one thread for each whole-circuit run, as ngspice's `rusage` reports it.
+The table gives the CPU time of one thread for runs of the whole modulator, as ngspice's `rusage` reports it. Each was one analysis of the mod_dc circuit with the breakpoint sources, run outside signoff with the kit's corner libraries, at tt unless named. The CPU time of one thread depends on how many runs share the machine, so the number of runs side by side is given.
 
-| run | corner | cycles | CPU s | s a cycle |
-|---|---|---|---|---|
-| segmented mod_dc, first segment, no rerun | ss_cold | 8 | 38.3 | 4.8 |
-| segmented mod_dc, 5 segments with 7 reruns | ss_cold | 40 | 498 | 12.4 |
-| segmented mod_dc, first two segments | tt | 16 | 68.8 | 4.3 |
-| segmented mod_dc, 3 segments with 1 rerun | tt | 24 | 227 | 9.5 |
-| backward Euler rerun of one segment | tt | 8 | 82.9 | 10.4 |
-| mod_dc outside CI, 22 reruns | tt | 544 | 3532 | 6.49 |
-| handover outside CI, 36 reruns | tt | 656 | 4407 | 6.72 |
-| mod_dc in the clean-clone run, 22 reruns | tt | 544 | 3603 | 6.62 |
-| mod_dc in the clean-clone run, 6 reruns | ff_hot | 544 | 3144 | 5.78 |
+| run | cycles | side by side | CPU s | Newton iterations | accepted points |
+|---|---|---|---|---|---|
+| tmax 10 ns | 32 | 3 | 73.5 | 52,201 | 14,085 |
+| tmax 10 ns, ss_cold | 32 | 3 | 71.0 | 51,098 | 14,041 |
+| tmax 10 ns, ff_hot | 32 | 3 | 69.9 | 50,501 | 13,942 |
+| tmax 20 ns | 32 | 7 | 71.9 | 46,924 | 11,322 |
+| tmax 40 ns | 32 | 7 | 72.0 | 45,606 | 10,012 |
+| four breakpoint sources in place of eight | 32 | 7 | 77.5 | 47,667 | 9,637 |
+| itl4 left at its default | 32 | 4 | 76.3 | 46,092 | 11,321 |
+| 20 fewer MOS (trim and reset buffers left out) | 32 | 2 | 72.4 | 48,811 | 11,345 |
+| the same circuit as built | 32 | 2 | 75.3 | 46,924 | 11,322 |
+| tmax 20 ns | 16 | 2 | 35.1 | 23,774 | 5,614 |
+| tmax 20 ns | 48 | 2 | 97.9 | 70,171 | 17,029 |
+| tmax 20 ns, no stop, density 0.625000 | 544 | 6 | 1342.5 | 805,179 | |
 
-The first measurement of the cost a cycle at ss_cold was a 32-cycle plain run, which stopped at cycle 10; the table gives the segmented runs that followed. The short ones were run with `signoff sim` on an otherwise idle machine, and the long ones side by side with the clean-clone CI run on 8 cores, one thread each; the CPU seconds include the reruns. A 544-cycle run thus needs about 55 to 60 minutes of one thread at tt and ff_hot and more at ss_cold, against 15, and the 656-cycle hand-over run about 75 minutes at tt, against 20. The benches mod_dc and handover are bounded at 40 minutes so that CI ends in about 45 minutes, and their rows stay open.
+The difference of the 48- and 16-cycle runs gives 1.96 s and about 1450 Newton iterations a cycle in steady state. 88 % of the time is spent loading the 310 PSP devices, about 1.35 ms an iteration with two runs on the machine and 1.67 ms with six. The step control moves the points but not the iterations: a longer tmax or fewer breakpoints take fewer points with more iterations each. abstol 1e-10, vntol 1e-5 and bypass left the iterations within 1 % in 24-cycle runs, and reltol 2e-3 and chgtol 1e-13 stopped at cycle 13. Dropping 20 control-buffer MOS saved 4 % and was not kept, since the buffers are part of the design.
+
+So the budget of 1.6 s a cycle is missed. A 544-cycle run takes about 18 minutes of one thread on a quiet machine and about 22 with the other whole-circuit runs beside it, against 15, and the 656-cycle hand-over run about 27, against 20. The budget stays in signoff/pending with these figures. The figures of the CI run are in the datasheet.
+
+The trim bench runs with tmax 5 ns in place of 2 ns, because the planted fault reruns it at every corner after all other benches. At tt its figures moved by less than 0.001 step (weight error 0.0208 against 0.0205) and it took 190 s in place of 244 s.
