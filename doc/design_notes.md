@@ -64,6 +64,6 @@ The table gives the CPU time of one thread for runs of the whole modulator, as n
 
 The difference of the 48- and 16-cycle runs gives 1.96 s and about 1450 Newton iterations a cycle in steady state. 88 % of the time is spent loading the 310 PSP devices, about 1.35 ms an iteration with two runs on the machine and 1.67 ms with six. The step control moves the points but not the iterations: a longer tmax or fewer breakpoints take fewer points with more iterations each. abstol 1e-10, vntol 1e-5 and bypass left the iterations within 1 % in 24-cycle runs, and reltol 2e-3 and chgtol 1e-13 stopped at cycle 13. Dropping 20 control-buffer MOS saved 4 % and was not kept, since the buffers are part of the design.
 
-So the budget of 1.6 s a cycle is missed. A 544-cycle run takes about 18 minutes of one thread on a quiet machine and about 22 with the other whole-circuit runs beside it, against 15, and the 656-cycle hand-over run about 27, against 20. The budget stays in signoff/pending with these figures. The figures of the CI run are in the datasheet.
+So the budget of 1.6 s a cycle is missed. A 544-cycle run takes about 18 minutes of one thread on a quiet machine, against 15. In CI the whole-circuit runs share the machine with each other and with the block benches, and a cycle cost 2.33 to 2.46 s in one clean-clone run and 2.79 to 2.98 s in the next, on the same code. mod_dc then took 21 to 27 minutes and the 656-cycle hand-over run 26 to 31, against 20, and the whole CI run 31 and 35 minutes, against 30. The budget stays in signoff/pending with these figures. The datasheet gives the figures of the last CI run.
 
 The trim bench runs with tmax 5 ns in place of 2 ns, because the planted fault reruns it at every corner after all other benches. At tt its figures moved by less than 0.001 step (weight error 0.0208 against 0.0205) and it took 190 s in place of 244 s.
