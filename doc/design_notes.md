@@ -11,6 +11,7 @@ Each entry is a failure met while the first transistor-level modulator was built
    The fix is eight breakpoint sources in benches/sdm_fixture.spice, PULSE sources that drive 1 MΩ and nothing else and put corners 2 to 56 ns after both clock edges, with `.option itl4=1000`. Without them a 32-cycle run at tt stopped at cycle 12.5. With them, and tmax 20 ns, 544 cycles at tt finished with no stop and a ones-density of exactly 0.625. At ss_cold and ff_hot the same runs still stopped once, at cycles 181 and 232, and the 656-cycle hand-over run at tt stopped at cycle 602.
 5. **The segment driver ran every segment twice.** Its decks held .meas lines and a .control block with `run`, so `ngspice -b` simulated each segment again, and the CPU figures of the first design notes were 2 to 3 times too high. The segments are gone. `python3 -m jerkfree.wholerun` runs each whole-circuit deck in one analysis with every node saved on a quarter-period grid (`.option interp`). When ngspice stops, the run goes on from the last mid-phase-2 state (.ic on every node, PWL sources and the clock shifted) with a smaller tmax for 16 cycles and then with the plain setting again. The stops are counted and printed as `stops`, and every attempt is counted in `cpu_s_per_cycle`. A 40-cycle run at tt without breakpoints, which stopped at cycle 12.5 and went on from cycle 11.75, gave a ones-density of 0.625 over cycles 8 to 40.
 6. **Supply charge.** A segment boundary once cut a cycle's supply charge in two. The supply bench now integrates the VSUP current on a charge probe beside the bench supply (a CCCS into 1 µF that starts at 1 V, so its own charge never sets the time step), and the mean current is the probe's rise over whole cycles.
+7. **A printed stop voided a run.** The first driver's note on a stop quoted ngspice's own words ('Timestep too small'), and signoff took the bench's output as a failed simulation, so the ss_cold run of mod_dc gave no figure although it finished at 0.625. The note now gives the time and the restart point only, and ngspice's words stay in the run's log.
 
 ## 2 Blocks
 
