@@ -19,10 +19,11 @@ XM9  sn   PHC  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.
 XM10 xp   PHC  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XM11 xn   PHC  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 
-* regeneration time constant
-* About 25 fF on sp and sn keeps the regeneration slower than the time steps
-* taken during a decision. With a few fF the implicit integrator stepped past
-* the regeneration and inverted 1 mV decisions.
+* regeneration load
+* About 25 fF on sp and sn is kept on purpose. Without it the comparator bench,
+* run with the whole circuit's breakpoints at the decision, inverted every 1 mV
+* decision at ff_hot, also at tmax 0.5 ns, so it is no step artefact. With it
+* every decision is right at every corner.
 XC1  sp   VSS  cap_cmim w=4u l=4u
 XC2  sn   VSS  cap_cmim w=4u l=4u
 
