@@ -42,11 +42,11 @@ demo: deps
 	  --density density_err_pct:0.375:32:64 --waveform handover.txt
 	$(PYTHON) -m jerkfree.demo build/demo/handover.txt build/demo.png --reset 8 --step 2 --settle 8 --measured 64
 
-# The whole 656-cycle sequence of the handover bench, about 25 minutes of one thread.
+# The whole 616-cycle sequence of the handover bench, about 22 minutes of one thread.
 handover: deps
 	$(call setup,build/handover)
-	$(call environment,build/handover) $(RUN) --cycles 656 \
-	  --density density_err_pct:0.375:144:512 --waveform handover.txt
+	$(call environment,build/handover) $(RUN) --cycles 616 \
+	  --density density_err_pct:0.375:104:512 --waveform handover.txt
 	$(PYTHON) -m jerkfree.demo build/handover/handover.txt build/handover.png
 
 # ------------------------------------------------------------------------------

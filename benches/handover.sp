@@ -6,8 +6,8 @@
 
 .param uin   = -0.125
 .param tctl  = 30n
-.param rst   = 16
-.param step  = 8
+.param rst   = 8
+.param step  = 4
 
 * ------------------------------------------------------------------------------
 * controls as the calibration logic drives them
@@ -15,7 +15,7 @@
 
 * RSTI for rst cycles, then CAL for 8 steps of a shortened search (codes 32, 48,
 * 40, 36, 34 and 33 for one step each, then 32 for two), release, 64 cycles
-* before the 512 measured ones. With rst = 16 and step = 8 that is 656 cycles.
+* before the 512 measured ones. With rst = 8 and step = 4 that is 616 cycles.
 * Each edge comes 30 ns after CLK rises, just after CLKD (29 ns at tt in the
 * clkgen bench), so early in phase 1.
 VRSTI  rstis  0 pwl(0 {vdd} {rst*period + tctl} {vdd} {rst*period + tctl + edge} 0)
@@ -49,6 +49,6 @@ RTMAG5 tmag5s tmag5 1k
 
 * python3 -m jerkfree.wholerun runs this deck in one analysis and goes on
 * from the last mid-phase-2 state if ngspice stops.
-.tran {period/4} {656*period} 0 20n
+.tran {period/4} {616*period} 0 20n
 
 .end

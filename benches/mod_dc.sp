@@ -28,6 +28,6 @@ RTMAG5 tmags  tmag5  1k
 
 * python3 -m jerkfree.wholerun runs this deck in one analysis and goes on
 * from the last mid-phase-2 state if ngspice stops.
-.tran {period/4} {544*period} 0 20n
+.tran {period/4} {528*period} 0 20n
 
 .end

@@ -211,10 +211,12 @@ whose fix belongs to the corner, noise and layout work are pending.
      - minor
      - 25 fF on each StrongARM regeneration node slows the decision and
        widens the metastable window.
-     - Pending: removal now that breakpoints sit at the decision, if 1 mV
-       decisions stay right at every corner.
-     - Pending: bench ``comparator`` (rows ``comparator_wrong`` and
-       ``comparator_decide``).
+     - Kept, and its reason stated beside it. With the whole circuit's
+       breakpoints added to the comparator bench and the 25 fF removed,
+       1 mV decisions stayed right at tt (2.11 ns) and ss_cold (4.34 ns)
+       but every one came out inverted at ff_hot, also with tmax 0.5 ns.
+     - Bench ``comparator`` (rows ``comparator_wrong`` and
+       ``comparator_decide``) at every corner, with the capacitors in place.
    * - L6
      - minor
      - ``make demo`` ran the 656-cycle hand-over deck, about 75 minutes.

@@ -43,6 +43,7 @@ Each entry is a failure met while the first transistor-level modulator was built
 5. With reltol 1e-3 the solver took steps longer than the regeneration time constant of the 2 fF latch nodes, and 1 mV decisions came out inverted. The StrongARM nodes carry 25 fF of cmim, the tail is weaker, and every internal node is reset while PHC is low.
 6. The RC-delayed ramp of the first clock generator crossed a gate threshold inside one 1.5 ns step, and the solver landed the held comparator in its other state. The clock generator is now an open-loop chain of two weak-inverter delay stages, so every internal edge coincides with a phase edge.
 7. A long narrow weak NMOS (0.15/15 µm) in a delay stage stopped the transient at its ramp node. It is 0.15/4 µm with a larger cmim.
+8. Removing the 25 fF from the StrongARM nodes was tried once breakpoints sat at the decision. With the whole circuit's eight breakpoint sources added to the comparator bench, 1 mV decisions stayed right at tt (2.11 ns) and ss_cold (4.34 ns), but all seven came out inverted at ff_hot, and again with tmax 0.5 ns, so the inversion is no step artefact. The capacitors stay, with the reason beside them. The cause of the inversion was not traced.
 
 ## 3 CPU time of the whole-circuit benches
 
