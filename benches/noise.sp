@@ -6,9 +6,16 @@
 .include ../circuit/int1_sc.spice
 .include ../circuit/trim.spice
 .include ../circuit/summer.spice
+.include ../circuit/ladder.spice
 
 * tsign and tmag5 select code 32 or the full trim (code 0, 32 units)
 .param tsign=0 tmag5=0
+
+* Charge probe weights, each capacitance over Cs1 of its side. The estimate
+* sets them from the netlist; these are the schematic's values at tt.
+.param ktp0=0 ktp1=0 ktp2=0 ktp3=0 ktp4=0 ktp5=0
+.param ktn0=0 ktn1=0 ktn2=0 ktn3=0 ktn4=0 ktn5=0
+.param kwp=0.004 kwn=0.004 kwtp=0.008 kwtn=0.008
 
 * ------------------------------------------------------------------------------
 * supplies, references and bias
@@ -23,12 +30,7 @@ VRN    RN 0 0.35
 RRN    RN VREFN 10 noisy=0
 CRN    VREFN 0 100n
 
-* Ladder taps from stiff sources, because the ladder's own noise is
-* budgeted with the later stages.
-VCM0   VCM 0 0.6
-VCI0   VCMI 0 0.4
-VTP0   VTP 0 0.6225
-VTN0   VTN 0 0.5775
+XLAD   VSS VREFP VREFN VCM VCMI VTP VTN ladder
 
 * The bias block's noise is common mode at IB, so a current source stands in.
 IB     VDD IB 10u
@@ -95,6 +97,16 @@ XL2N   OUTN PH1 L2N VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XL2NP  OUTN PH1B L2N VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC2N   VCMI L2N cap_cmim w=12.86u l=12.86u
 
+* Charge that leaves the summing nodes at the end of phase 2, over Cs1, P
+* minus N. The B source drives only its own node, so it loads nothing.
+BQ     Q 0 V = v(xsc.topp,xsc.botp) + kwp*v(xsc.topp) + kwtp*v(xt.topp)
++      + ktp0*v(xt.utp0,xt.ubp0) + ktp1*v(xt.utp1,xt.ubp1) + ktp2*v(xt.utp2,xt.ubp2)
++      + ktp3*v(xt.utp3,xt.ubp3) + ktp4*v(xt.utp4,xt.ubp4) + ktp5*v(xt.utp5,xt.ubp5)
++      - v(xsc.topn,xsc.botn) - kwn*v(xsc.topn) - kwtn*v(xt.topn)
++      - ktn0*v(xt.utn0,xt.ubn0) - ktn1*v(xt.utn1,xt.ubn1) - ktn2*v(xt.utn2,xt.ubn2)
++      - ktn3*v(xt.utn3,xt.ubn3) - ktn4*v(xt.utn4,xt.ubn4) - ktn5*v(xt.utn5,xt.ubn5)
+RQ     Q 0 1meg noisy=0
+
 * DC-setting fixtures on nodes that only switching defines, open above 1 mHz
 LSP    SUMP VCMI 1e15
 LSN    SUMN VCMI 1e15
@@ -123,7 +135,7 @@ repeat 26
   end
   destroy
 end
-noise v(sump,sumn) vprb dec 20 1 1g
+noise v(q) vprb dec 20 1 10g
 setplot noise1
 set wr_vecnames
 set wr_singlescale

@@ -20,15 +20,18 @@ BAND = (1.0, SAMPLE_RATE / (2 * OSR))
 # this frequency the spectrum belongs to the in-band flicker term instead.
 SAMPLED_FROM = 10e3
 PLATEAU = (10e3, 10e6)
-# int2, summer, comparator and ladder are not simulated here; they enter as
-# the allowance of the noise budget.
+SWEEP_TO = 10e9
+# int2, summer and comparator enter as the allowance of the noise budget.
 LATER_STAGES = 1.0e-6
+TRIM_BITS = 6
 
-CASES = {"code32": {"tsign": 0, "tmag5": 0}, "fulltrim": {"tsign": 1, "tmag5": 1}}
-INSTANCES = {"xsc": "int1_sc", "xt": "trim"}
-SAMPLING = "xsc.xcsp"
-INTEGRATING = "xsc.xcip"
-TRIM_UNIT = "xt.xcp0_0"
+CASES = {
+    "code32": {"tsign": 0, "tmag5": 0, "bits": ()},
+    "fulltrim": {"tsign": 1, "tmag5": 1, "bits": (5,)},
+}
+SAMPLING_CELL = "int1_sc"
+TRIM_CELL = "trim"
+SIDES = ("p", "n")
 
 
 class NoiseError(Exception):
@@ -36,50 +39,24 @@ class NoiseError(Exception):
 
 
 # ------------------------------------------------------------------------------
-# capacitors
+# kit
 # ------------------------------------------------------------------------------
 
 def _number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)\w*", word.lower())
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+    text = word.lower().strip("'\"")
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)[a-z]*", text)
     if not match:
         raise NoiseError(f"{word!r} is not a number")
     return float(match[1]) * scale[match[2]]
 
 
-def cmim_area_um2(netlist, path):
-    """w·l in µm² of the cap_cmim found along an instance path such as xint1.xsc.xcs1p.
-
-    The first name is the instance in the bench; the rest are looked up inside the
-    subcircuits of the netlist by instance name.
-    """
-    netlist = re.sub(r"(?m)\s\$(\s.*)?$|;.*$", "", netlist)
-    subcircuits = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", netlist):
-        subcircuits[match[1].lower()] = match[2]
-    names = path.lower().split(".")
-    cell = INSTANCES.get(names[0])
-    if cell is None:
-        raise NoiseError(f"{path}: unknown bench instance {names[0]}")
-    for name in names[1:]:
-        body = subcircuits.get(cell)
-        if body is None:
-            raise NoiseError(f"{path}: the netlist has no subcircuit {cell}")
-        line = next((line for line in body.replace("\n+", " ").split("\n") if line.split()[:1] and line.split()[0].lower() == name), None)
-        if line is None:
-            raise NoiseError(f"{path}: no instance {name} in {cell}")
-        words = [word for word in line.split() if "=" not in word]
-        cell = words[-1].lower()
-    if cell != "cap_cmim":
-        raise NoiseError(f"{path} is a {cell}, not a cap_cmim")
-    values = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
-    if "w" not in values or "l" not in values:
-        raise NoiseError(f"{path}: cap_cmim without w and l")
-    return _number(values["w"]) * _number(values["l"]) * 1e12
+def _product(text):
+    return math.prod(_number(part) for part in text.split("*"))
 
 
-def cap_density(header, kit_root):
-    """cap_carea of the corner's cap section, in F/µm², from the kit's corner file."""
+def kit_capacitors(header, kit_root):
+    """Area, perimeter and temperature terms of cap_cmim and the cparasitic factor at the header's corner."""
     match = re.search(r"(?im)^\.lib\s+(\S*cornerCAP\.lib)\s+(cap_\w+)", header)
     if not match:
         raise NoiseError("the header loads no cap section of cornerCAP.lib")
@@ -87,53 +64,211 @@ def cap_density(header, kit_root):
     if not path.is_file():
         raise NoiseError(f"{path}: no such file")
     section = re.search(rf"(?ims)^\.lib\s+{match[2]}\s*$(.*?)^\.endl", path.read_text())
-    value = section and re.search(r"(?im)^\s*\.param\s+cap_carea\s*=\s*([0-9.eE*+-]+)\s*$", section[1])
-    if not value:
-        raise NoiseError(f"{path}: no cap_carea in section {match[2]}")
-    factors = [float(part) for part in value[1].split("*")]
-    return math.prod(factors)
+    if not section:
+        raise NoiseError(f"{path}: no section {match[2]}")
+    values = {}
+    for name in ("cap_carea", "cap_cpara"):
+        value = re.search(rf"(?im)^\s*\.param\s+{name}\s*=\s*([0-9.eE*+-]+)\s*$", section[1])
+        if not value:
+            raise NoiseError(f"{path}: no {name} in section {match[2]}")
+        values[name] = _product(value[1])
+    included = re.search(r"(?im)^\s*\.include\s+(\S+)", section[1])
+    model_path = included and path.parent / included[1].strip("'\"")
+    if not model_path or not model_path.is_file():
+        raise NoiseError(f"{path}: section {match[2]} includes no model file")
+    model = re.search(r"(?im)^\.model\s+cmim_core\s+c\s*\((.*?)\)", model_path.read_text())
+    if not model:
+        raise NoiseError(f"{model_path}: no cmim_core model")
+    terms = dict((key.lower(), word) for key, word in re.findall(r"(\w+)\s*=\s*(\S+)", model[1]))
+    if terms.get("cj", "").lower() != "cap_carea" or "cjsw" not in terms:
+        raise NoiseError(f"{model_path}: cmim_core is not CJ=cap_carea with CJSW")
+    return {
+        "area": values["cap_carea"],
+        "perimeter": _number(terms["cjsw"]),
+        "tc1": _number(terms.get("tc1", "0")),
+        "tc2": _number(terms.get("tc2", "0")),
+        "tnom": _number(terms.get("tnom", "27")),
+        "cpara": values["cap_cpara"],
+    }
+
+
+def mim_capacitance(width_um, length_um, kit, temperature):
+    """cap_cmim as the kit's model computes it, with w and l in µm."""
+    delta = temperature - kit["tnom"]
+    drift = 1 + kit["tc1"] * delta + kit["tc2"] * delta ** 2
+    return (kit["area"] * width_um * length_um + 2 * kit["perimeter"] * (width_um + length_um)) * drift
+
+
+# ------------------------------------------------------------------------------
+# capacitors of a subcircuit, by the nets they join
+# ------------------------------------------------------------------------------
+
+def subcircuits(netlist):
+    """Ports and element lines of every subcircuit, with comments and continuations resolved."""
+    lines = []
+    for line in netlist.splitlines():
+        line = re.sub(r"\s\$.*$|;.*$", "", line).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            current = cells[words[1].lower()] = (ports, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(line)
+    return cells
+
+
+def _split(line):
+    text = re.sub(r"\s*=\s*", "=", line)
+    words = text.split()
+    plain = [word.lower() for word in words if "=" not in word]
+    values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    return plain, values
+
+
+def _mim(values, kit, temperature, where):
+    if "w" not in values or "l" not in values:
+        raise NoiseError(f"{where}: cap_cmim without w and l")
+    return mim_capacitance(_number(values["w"]) * 1e6, _number(values["l"]) * 1e6, kit, temperature)
+
+
+def capacitors(netlist, cell, kit, temperature):
+    """(net, net, farads) of every capacitor inside cell, own subcircuits flattened.
+
+    Schematic cells carry cap_cmim and cparasitic instances, extracted ones plain
+    C elements too. Nets inside a nested instance get its path as prefix.
+    """
+    cells = subcircuits(netlist) if isinstance(netlist, str) else netlist
+    if cell not in cells:
+        raise NoiseError(f"the netlist has no subcircuit {cell}")
+    found = []
+    for line in cells[cell][1]:
+        plain, values = _split(line)
+        name = plain[0]
+        if name.startswith("c"):
+            if len(plain) < 3:
+                raise NoiseError(f"{cell}: unreadable capacitor {line!r}")
+            if len(plain) >= 4 and plain[3] == "cap_cmim":
+                farads = _mim(values, kit, temperature, f"{cell}.{name}")
+            elif len(plain) >= 4:
+                farads = _number(plain[3])
+            elif "c" in values:
+                farads = _number(values["c"])
+            else:
+                raise NoiseError(f"{cell}: capacitor without a value {line!r}")
+            found.append((plain[1], plain[2], farads))
+        elif name.startswith("x"):
+            model = plain[-1]
+            nets = plain[1:-1]
+            if model == "cap_cmim":
+                found.append((nets[0], nets[1], _mim(values, kit, temperature, f"{cell}.{name}")))
+            elif model == "cparasitic":
+                if "c" not in values:
+                    raise NoiseError(f"{cell}.{name}: cparasitic without c")
+                found.append((nets[0], nets[1], _number(values["c"]) * kit["cpara"]))
+            elif model in cells:
+                ports = cells[model][0]
+                if len(ports) != len(nets):
+                    raise NoiseError(f"{cell}.{name}: {len(nets)} nets for the {len(ports)} ports of {model}")
+                mapping = dict(zip(ports, nets))
+                for first, second, farads in capacitors(cells, model, kit, temperature):
+                    found.append((mapping.get(first, f"{name}.{first}"), mapping.get(second, f"{name}.{second}"), farads))
+    return found
+
+
+def capacitance_between(found, first, second):
+    pair = {first.lower(), second.lower()}
+    return sum(farads for a, b, farads in found if {a, b} == pair)
+
+
+def capacitance_on(found, net, besides=()):
+    """Every capacitance on net except that to the nets in besides."""
+    net, besides = net.lower(), {other.lower() for other in besides}
+    return sum(farads for a, b, farads in found if (a == net) != (b == net) and ({a, b} - {net}).isdisjoint(besides))
+
+
+def probe_weights(int1_caps, trim_caps, bits):
+    """Cs1 of each side and the weights of the charge probe, each capacitance over Cs1."""
+    sampling, weights, carried = {}, {}, {}
+    for side in SIDES:
+        top, bottom = f"top{side}", f"bot{side}"
+        sampling[side] = capacitance_between(int1_caps, top, bottom)
+        if sampling[side] <= 0:
+            raise NoiseError(f"no capacitor joins {top.upper()} and {bottom.upper()} in {SAMPLING_CELL}")
+        wire = capacitance_on(int1_caps, top, besides=[bottom])
+        trim_wire = capacitance_on(trim_caps, top)
+        weights[f"kw{side}"] = wire / sampling[side]
+        weights[f"kwt{side}"] = trim_wire / sampling[side]
+        carried[side] = wire + trim_wire
+        for bit in range(TRIM_BITS):
+            unit_top, unit_bottom = f"ut{side}{bit}", f"ub{side}{bit}"
+            trim = capacitance_between(trim_caps, unit_top, unit_bottom)
+            if trim <= 0:
+                raise NoiseError(f"no capacitor joins {unit_top.upper()} and {unit_bottom.upper()} in {TRIM_CELL}")
+            active = trim if bit in bits else 0.0
+            weights[f"kt{side}{bit}"] = active / sampling[side]
+            carried[side] += active
+    return sampling, weights, carried
 
 
 # ------------------------------------------------------------------------------
 # noise terms (variances in V², differential, referred to the modulator input)
 # ------------------------------------------------------------------------------
 
-def sampling_variance(temperature, sampling, trim):
-    """Phase-1 kT/C of Cs1 and of the active trim capacitance, both sides, in band."""
-    thermal = BOLTZMANN * (temperature + 273.15)
-    return (2 * thermal / sampling + 2 * thermal * trim / sampling ** 2) / OSR
+def sampling_variance(temperature, sampling, others=0.0):
+    """Phase-1 kT/C of the charge on Cs1 and on the other capacitors it carries, both sides, in band.
 
-
-def sampled_white_variance(frequency, summing_density):
-    """Phase-2 noise held at the end of the phase, folded in band.
-
-    When the sampling capacitor's top plate opens, the charge it leaves on the
-    summing node is Cs1 times the summing-node voltage, so that voltage is the
-    input-referred error of the sample.
+    Every top-plate net is reset to VCMI in phase 1, so its charge holds
+    kT times its own capacitance, and over Cs1 that is kT(Cs1 + others)/Cs1².
     """
+    thermal = BOLTZMANN * (temperature + 273.15)
+    return 2 * thermal * (sampling + others) / sampling ** 2 / OSR
+
+
+def sampled_white_variance(frequency, density):
+    """Phase-2 charge noise held at the end of the phase, folded in band."""
     keep = frequency >= SAMPLED_FROM
     if keep.sum() < 2:
         raise NoiseError("the spectrum has no points above the flicker region")
-    return np.trapezoid(summing_density[keep], frequency[keep]) / OSR
+    if frequency[-1] < 0.99 * SWEEP_TO:
+        raise NoiseError(f"the spectrum ends at {frequency[-1]:.3g} Hz, short of {SWEEP_TO:.3g} Hz")
+    return float(np.trapezoid(density[keep], frequency[keep])) / OSR
 
 
-def flicker_variance(frequency, summing_density):
-    """In-band excess of the summing-node noise over its white plateau.
+def tail_share(frequency, density):
+    """Share of the sampled variance in the last decade of the sweep."""
+    keep = frequency >= SAMPLED_FROM
+    tail = frequency >= frequency[-1] / 10
+    return float(np.trapezoid(density[tail], frequency[tail]) / np.trapezoid(density[keep], frequency[keep]))
 
-    Slow OTA noise enters every sample once, so it is referred to the input as
-    the summing-node voltage itself.
+
+def flicker_variance(frequency, density):
+    """In-band excess of the charge noise over its white plateau.
+
+    Slow OTA noise moves every capacitor that leaves the summing node, so the
+    charge spectrum carries it as 1 + Ct/Cs1 and is taken in band as it is.
     """
     plateau = (frequency >= PLATEAU[0]) & (frequency <= PLATEAU[1])
     band = (frequency >= BAND[0]) & (frequency <= BAND[1])
     if plateau.sum() < 2 or band.sum() < 2:
         raise NoiseError("the spectrum does not cover the band and the white plateau")
-    white = float(np.min(summing_density[plateau]))
-    excess = np.clip(summing_density[band] - white, 0, None)
+    white = float(np.min(density[plateau]))
+    excess = np.clip(density[band] - white, 0, None)
     return float(np.trapezoid(excess, frequency[band]))
 
 
 def read_spectrum(path):
-    """frequency and summing-node noise density in V²/Hz from wrdata of onoise_spectrum."""
+    """frequency and charge-probe noise density in V²/Hz from wrdata of onoise_spectrum."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no spectrum written")
@@ -142,9 +277,12 @@ def read_spectrum(path):
         words = line.split()
         if len(words) != 2:
             raise NoiseError(f"{path}: unreadable line {line!r}")
-        rows.append([float(word) for word in words])
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise NoiseError(f"{path}: unreadable line {line!r}") from None
     data = np.array(rows)
-    if len(data) < 10 or not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0) or np.any(np.diff(data[:, 0]) <= 0):
+    if len(data) < 10 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
         raise NoiseError(f"{path}: not a noise spectrum")
     return data[:, 0], data[:, 1] ** 2
 
@@ -153,14 +291,15 @@ def read_spectrum(path):
 # runs
 # ------------------------------------------------------------------------------
 
-def run_case(deck, case, folder, header, netlist):
+def run_case(deck, case, weights, folder, header, netlist):
     # The cells come from the netlist, so the deck's own includes of them are dropped.
     body = Path(deck).read_text().split("\n", 1)[1]
     body = re.sub(r"(?im)^\.include\s+\S*circuit/\S+\s*$", "", body)
-    parameters = " ".join(f"{name}={value}" for name, value in CASES[case].items())
+    settings = {name: value for name, value in CASES[case].items() if name != "bits"} | weights
+    parameters = "\n".join(f".param {name}={value:.6g}" for name, value in settings.items())
     # The deck keeps its own defaults for a run of ngspice alone, and the last .param wins.
     body = re.sub(r"(?im)^\.end\s*$", "", body)
-    text = f"* noise {case}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.param {parameters}\n.end\n"
+    text = f"* noise {case}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n{parameters}\n.end\n"
     text = text.replace("noise_spectrum.txt", f"noise_{case}.txt")
     path = folder / f"noise_{case}.sp"
     path.write_text(text)
@@ -182,25 +321,31 @@ def main(argv=None):
             raise NoiseError(f"{', '.join(missing)} not set")
         folder, temperature = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        density = cap_density(header, os.environ.get("PDK_ROOT", "/opt/pdk"))
-        sampling = cmim_area_um2(netlist, SAMPLING) * density
-        integrating = cmim_area_um2(netlist, INTEGRATING) * density
-        unit = cmim_area_um2(netlist, TRIM_UNIT) * density
+        cells = subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        kit = kit_capacitors(header, os.environ.get("PDK_ROOT", "/opt/pdk"))
+        int1_caps = capacitors(cells, SAMPLING_CELL, kit, temperature)
+        trim_caps = capacitors(cells, TRIM_CELL, kit, temperature)
         print("note: estimate from .noise of int1 in phase 2 plus kT/C; ngspice has no periodic noise analysis")
-        print(f"cs1_pf = {sampling * 1e12:.4f}")
-        print(f"ci1_pf = {integrating * 1e12:.4f}")
         results = {}
-        for case, trim in (("code32", 0.0), ("fulltrim", 32 * unit)):
-            frequency, summing = run_case(args.deck, case, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        for case, setting in CASES.items():
+            sampling, weights, carried = probe_weights(int1_caps, trim_caps, setting["bits"])
+            mean = sum(sampling.values()) / 2
+            others = sum(carried.values()) / 2
+            if case == "code32":
+                print(f"cs1_pf = {mean * 1e12:.4f}")
+                print(f"cw_ff = {weights['kwp'] * sampling['p'] * 1e15:.2f}")
+                print(f"cw_trim_ff = {weights['kwtp'] * sampling['p'] * 1e15:.2f}")
+            print(f"{case}_ct_over_cs1 = {sum(weights[f'ktp{bit}'] for bit in range(TRIM_BITS)):.4f}")
+            frequency, charge = run_case(args.deck, case, weights, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
             terms = {
-                "ktc": sampling_variance(temperature, sampling, trim),
-                "sampled": sampled_white_variance(frequency, summing),
-                "flicker": flicker_variance(frequency, summing),
+                "ktc": sampling_variance(temperature, mean, others),
+                "sampled": sampled_white_variance(frequency, charge),
+                "flicker": flicker_variance(frequency, charge),
                 "later": LATER_STAGES ** 2,
             }
             for name, variance in terms.items():
                 print(f"{case}_{name}_uvrms = {math.sqrt(variance) * 1e6:.4f}")
+            print(f"{case}_tail_pct = {100 * tail_share(frequency, charge):.3f}")
             results[case] = math.sqrt(sum(terms.values())) * 1e6
             print(f"{case}_uvrms = {results[case]:.4f}")
         for case in CASES:
