@@ -12,7 +12,7 @@
 .param tsign=0 tmag5=0
 
 * Charge probe weights, each capacitance over Cs1 of its side. The estimate
-* sets them from the netlist; these are the schematic's values at tt.
+* sets them from the netlist, and the defaults are the schematic's at tt.
 .param ktp0=0 ktp1=0 ktp2=0 ktp3=0 ktp4=0 ktp5=0
 .param ktn0=0 ktn1=0 ktn2=0 ktn3=0 ktn4=0 ktn5=0
 .param kwp=0.004 kwn=0.004 kwtp=0.008 kwtn=0.008
@@ -30,6 +30,7 @@ VRN    RN 0 0.35
 RRN    RN VREFN 10 noisy=0
 CRN    VREFN 0 100n
 
+* ladder on the bench reference
 XLAD   VSS VREFP VREFN VCM VCMI VTP VTN ladder
 
 * The bias block's noise is common mode at IB, so a current source stands in.
