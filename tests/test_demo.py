@@ -8,10 +8,10 @@ from jerkfree import demo
 
 
 def test_densities_before_and_after(tmp_path, capsys):
-    cycles = 16 + 64 + 64 + 512
+    cycles = 8 + 32 + 64 + 512
     bits = np.zeros(cycles, dtype=int)
-    bits[64:80:2] = 1
-    bits[144:144 + 192] = 1
+    bits[32:40:2] = 1
+    bits[104:104 + 192] = 1
     path = tmp_path / "handover.txt"
     np.savetxt(path, np.column_stack([np.arange(cycles), bits, np.zeros(cycles)]), header="cycle d x1_v")
     assert demo.main([str(path), str(tmp_path / "out.png")]) == 0
