@@ -28,7 +28,10 @@ XG2    VDD VSS PH1B CALB GCAL int1_sc_nor2 $ VCM short in phase 1 with CAL
 XI6    VDD VSS GCAL GCALB int1_sc_inv
 
 * sampling branch, P side
-XCSP   TOPP  BOTP  cap_cmim w=40.77u l=40.77u $ Cs1
+XCSP_0 TOPP  BOTP  cap_cmim w=20.36u l=20.36u $ Cs1, 4 units of 0.625 pF in the common-centroid array
+XCSP_1 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
+XCSP_2 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
+XCSP_3 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
 XMP1   BOTP  GIN   INP   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u $ input gate
 XMP2   BOTP  GINB  INP   VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP3   BOTP  GCAL  VCM   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
@@ -39,11 +42,16 @@ XMP7   DACP  DB    VREFP VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.
 XMP8   DACP  DB    VREFN VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMP9   BOTP  PH2   DACP  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP10  BOTP  PH2B  DACP  VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-XCWP1  BOTP  VSS   cparasitic c=40f $ 200 um of wire to the input and DAC switches
-XCWP2  TOPP  VSS   cparasitic c=10f
 
 * integrating capacitor and reset, P side
-XCIP   SUMP  OUTP  cap_cmim w=57.68u l=57.68u $ Ci1
+XCIP_0 SUMP  OUTP  cap_cmim w=20.36u l=20.36u $ Ci1, 8 units
+XCIP_1 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_2 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_3 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_4 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_5 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_6 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_7 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
 XMP11  SUMP  RSTX  VCMI  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMP12  OUTP  RSTX  VCM   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP13  OUTP  RSTB  VCM   VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
@@ -58,7 +66,10 @@ XMP17  CRBP  PH2B  OUTP  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.
 XMP18  CRTP  PH2   CMC   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
 
 * sampling branch, N side
-XCSN   TOPN  BOTN  cap_cmim w=40.77u l=40.77u
+XCSN_0 TOPN  BOTN  cap_cmim w=20.36u l=20.36u
+XCSN_1 TOPN  BOTN  cap_cmim w=20.36u l=20.36u
+XCSN_2 TOPN  BOTN  cap_cmim w=20.36u l=20.36u
+XCSN_3 TOPN  BOTN  cap_cmim w=20.36u l=20.36u
 XMN1   BOTN  GIN   INN   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMN2   BOTN  GINB  INN   VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMN3   BOTN  GCAL  VCM   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
@@ -69,11 +80,16 @@ XMN7   DACN  D     VREFP VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.
 XMN8   DACN  D     VREFN VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMN9   BOTN  PH2   DACN  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMN10  BOTN  PH2B  DACN  VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-XCWN1  BOTN  VSS   cparasitic c=40f $ 200 um of wire to the input and DAC switches
-XCWN2  TOPN  VSS   cparasitic c=10f
 
 * integrating capacitor and reset, N side
-XCIN   SUMN  OUTN  cap_cmim w=57.68u l=57.68u
+XCIN_0 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_1 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_2 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_3 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_4 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_5 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_6 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_7 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
 XMN11  SUMN  RSTX  VCMI  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMN12  OUTN  RSTX  VCM   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMN13  OUTN  RSTB  VCM   VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u

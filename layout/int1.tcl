@@ -1,0 +1,408 @@
+# ------------------------------------------------------------------------------
+# int1.tcl    layout of ota1 and int1_sc from the kit generators
+# ------------------------------------------------------------------------------
+
+# Every device row has a channel of metal3 tracks above it for its gates and one
+# below it for its sources, drains and bulk ties. Metal2 stubs drop from each
+# terminal to its own net's track, and metal4 spines on the left join the tracks
+# of one net. The capacitors reach their tracks through metal5 tabs.
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+
+set pitch       0.5
+set device_gap  0.6
+set spine_pitch 0.8
+
+# ------------------------------------------------------------------------------
+# drawing helpers
+# ------------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc vline {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# new cell with an empty netlist of terminals and tracks
+proc start_cell {name} {
+    global terminals tracks cursor parked
+    load $name -silent
+    select top cell
+    erase
+    box 0 0 0 0
+    set terminals {}
+    array unset tracks
+    set cursor 0.0
+    set parked 0
+}
+
+# track of a net in one channel part, numbered in order of first use
+proc track {part net} {
+    global tracks track_top pitch
+    if {![info exists tracks($part,$net)]} {
+        set used [llength [array names tracks $part,*]]
+        set tracks($part,$net) [snap [expr {$track_top($part) - $used * $pitch}]]
+    }
+    return $tracks($part,$net)
+}
+
+proc reserve {part nets} {
+    global track_top cursor pitch
+    set track_top($part) [snap [expr {$cursor - 0.4}]]
+    foreach net $nets { track $part $net }
+    set cursor [expr {$cursor - 0.4 - [llength [lsort -unique $nets]] * $pitch}]
+}
+
+# ------------------------------------------------------------------------------
+# device rows
+# ------------------------------------------------------------------------------
+
+# One generator call a device. Gate vias are left out and the guard ring has
+# contacts on its bottom side only, so that the gate lead can leave on metal1
+# over the ring and a 0.3 um contact has room for its minimum metal1 area. With
+# the kit's gate vias such a switch has gate and drain metal2 closer than
+# 0.21 um. The bottom gate contact stays, since without it the ring comes
+# within 0.3 um of the gate (pSD.i, pSD.j).
+proc mos {name type w l nf} {
+    global parked
+    set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+
+    # a new device waits apart from the others until its row is placed
+    incr parked
+    box [expr {1000 + 50 * $parked}]um 1000um [expr {1000 + 50 * $parked}]um 1000um
+    magic::gencell sg13g2::$model $name w $w l $l nf $nf guard 1 botc 1 gtc 0 glc 0 grc 0 \
+        full_metal 0 viagate 0 conn_gates 1
+    select cell $name
+    set child [lindex [lindex [what -list] 2] 0 1]
+    pushstack $child
+    select top cell
+    set whole [box values]
+    findlabel B
+    set bulk_y [lindex [box values] 1]
+    set fixed [property FIXED_BBOX]
+    set scale [expr {$bulk_y / double([lindex $fixed 1])}]
+    set first [expr {$nf == 1 ? "D" : "D0"}]
+    findlabel $first
+    set x0 [lindex [box values] 0]
+    set y0 [lindex [box values] 1]
+    findlabel [expr {$nf == 1 ? "S" : "S1"}]
+    set step [expr {[lindex [box values] 0] - $x0}]
+    findlabel G
+    set gate [lrange [box values] 0 1]
+    popstack
+    return [dict create whole $whole x0 $x0 y0 $y0 step $step gate $gate \
+        left [expr {[lindex $fixed 0] * $scale}] right [expr {[lindex $fixed 2] * $scale}] \
+        bottom [expr {[lindex $fixed 1] * $scale}] top [expr {[lindex $fixed 3] * $scale}]]
+}
+
+# devices: {name type w l nf drain gate source ?bulk?}, w per finger
+proc row {devices} {
+    global terminals cursor device_gap row_index
+    incr row_index
+    set placed {}
+    set top 0.0
+    set bottom 0.0
+    foreach device $devices {
+        lassign $device name type w l nf drain gate source bulk
+        if {$bulk eq ""} { set bulk [expr {$type eq "n" ? "VSS" : "VDD"}] }
+        set shape [mos $name $type $w $l $nf]
+        lappend placed [list $device $bulk $shape]
+        set top [expr {max($top, [dict get $shape top])}]
+        set bottom [expr {min($bottom, [dict get $shape bottom])}]
+        lappend gate_nets $gate
+    }
+
+    # gate tracks, then the row, then its own source and drain tracks
+    reserve "gate$row_index" $gate_nets
+    set gate_via [snap [expr {$cursor - 0.3}]]
+    set center [snap [expr {$gate_via - 0.45 - $top}]]
+    set cursor [expr {$center + $bottom - 0.3}]
+
+    set x 0.0
+    set sd_nets {}
+    foreach item $placed {
+        lassign $item device bulk shape
+        lassign $device name type w l nf drain gate source
+        set origin_x [snap [expr {$x - [dict get $shape left]}]]
+        lassign [dict get $shape whole] llx lly
+        select cell $name
+        move to [expr {$origin_x + $llx}]um [expr {$center + $lly}]um
+
+        # gate lead over the top ring to a via above it
+        lassign [dict get $shape gate] gx gy
+        set gx [expr {$origin_x + $gx}]
+        vline metal1 $gx [expr {$center + $gy}] [expr {$gate_via + 0.15}] 0.2
+        square metal1 $gx $gate_via 0.3
+        square via1 $gx $gate_via 0.2
+        lappend terminals [list "gate$row_index" $gate $gx $gate_via up]
+
+        # widen the lone bottom gate contact to the minimum metal1 area
+        if {$nf == 1} {
+            set by [expr {$center - $gy}]
+            rect metal1 [expr {$gx - 0.4}] [expr {$by - 0.08}] [expr {$gx + 0.4}] [expr {$by + 0.08}]
+        }
+
+        # bulk tie at the bottom left corner of the ring
+        set bx [expr {$origin_x + [dict get $shape left]}]
+        set rx [expr {$origin_x + [dict get $shape right]}]
+        set ry [expr {$center + [dict get $shape bottom]}]
+        rect metal1 [expr {$bx - 0.08}] [expr {$ry - 0.08}] [expr {$rx + 0.08}] [expr {$ry + 0.08}]
+        square metal1 $bx $ry 0.3
+        square via1 $bx $ry 0.2
+        lappend terminals [list "sd$row_index" $bulk $bx $ry down]
+        lappend sd_nets $bulk
+
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 == 0 ? $drain : $source}]
+            set cx [expr {$origin_x + [dict get $shape x0] + $k * [dict get $shape step]}]
+            set cy [expr {$center + [dict get $shape y0]}]
+            lappend terminals [list "sd$row_index" $net $cx $cy down]
+            lappend sd_nets $net
+
+            # a 0.3 um contact alone is under the minimum metal1 area (M1.d)
+            if {$w < 0.5} {
+                set reach [expr {$k == 0 ? -0.35 : 0.35}]
+                rect metal1 $cx [expr {$cy - 0.105}] [expr {$cx + $reach}] [expr {$cy + 0.105}]
+            }
+        }
+        set x [expr {$x + [dict get $shape right] - [dict get $shape left] + $device_gap}]
+    }
+    reserve "sd$row_index" $sd_nets
+
+    # one well rectangle over a PMOS row avoids notches between wells
+    if {$type eq "p"} {
+        rect nwell -0.5 [expr {$center + $bottom - 0.5}] [expr {$x - $device_gap + 0.5}] [expr {$center + $top + 0.5}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# capacitors
+# ------------------------------------------------------------------------------
+
+# caps: {name side top_net bottom_net}, placed on a column pitch
+proc cap_row {caps side column_pitch} {
+    global terminals cursor row_index
+    incr row_index
+    set part "cap$row_index"
+    foreach cap $caps { lappend nets [lindex $cap 1] [lindex $cap 2] }
+    set plate_top [expr {$cursor - 0.5}]
+    set center [snap [expr {$plate_top - $side / 2.0 - 0.6}]]
+    set plate_bottom [expr {$center - $side / 2.0 - 0.6}]
+    set via_y [snap [expr {$plate_bottom - 1.5}]]
+    set cursor [expr {$via_y - 1.0}]
+    reserve $part $nets
+
+    set x 0.0
+    foreach cap $caps {
+        lassign $cap name top_net bottom_net
+        box [expr {$x + 1000}]um 0um [expr {$x + 1000}]um 0um
+        magic::gencell sg13g2::cap_cmim $name w $side l $side
+        select cell $name
+        set cx [snap [expr {$x + $side / 2.0 + 0.6}]]
+        move to [expr {$cx - $side / 2.0 - 0.6}]um [expr {$center - $side / 2.0 - 0.6}]um
+
+        # top plate: TopMetal1 tab, TopVia1, metal5 tab
+        set tx [snap [expr {$cx - $side / 2.0 + 1.5}]]
+        vline metal6 $tx $center [expr {$via_y - 0.82}] 1.64
+        square via5 $tx $via_y 0.62
+        lappend terminals [list $part $top_net $tx $via_y cap]
+
+        # bottom plate: metal5 tab
+        set bx [snap [expr {$cx + $side / 2.0 - 1.0}]]
+        vline metal5 $bx [expr {$plate_bottom + 0.5}] $via_y 0.6
+        lappend terminals [list $part $bottom_net $bx $via_y cap]
+        set x [expr {$x + $column_pitch}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# stubs, tracks and spines
+# ------------------------------------------------------------------------------
+
+proc wire {labels probes} {
+    global terminals tracks spine_pitch
+    foreach terminal $terminals {
+        lassign $terminal part net x y kind
+        set ty $tracks($part,$net)
+        if {$kind eq "cap"} {
+            vline metal5 $x $y [expr {$ty - 0.2}] 0.6
+            square metal4 $x $ty 0.4
+            square via4 $x $ty 0.2
+            square via3 $x $ty 0.2
+        } else {
+            set end [expr {$kind eq "up" ? $ty + 0.15 : $ty - 0.15}]
+            set start [expr {$kind eq "up" ? $y - 0.15 : $y + 0.15}]
+            vline metal2 $x $start $end 0.2
+            square via2 $x $ty 0.2
+        }
+        if {![info exists reach($part,$net)] || $x > $reach($part,$net)} { set reach($part,$net) $x }
+    }
+
+    # one spine a net, ports first
+    set nets [lsort -unique [lmap key [array names tracks] {lindex [split $key ,] 1}]]
+    set order [concat $labels [lmap net $nets {if {$net in $labels} continue; set net}]]
+    set index 0
+    foreach net $order {
+        set sx [expr {-2.0 - $index * $spine_pitch}]
+        set low 0.0
+        set high 0.0
+        if {[llength [array names tracks *,$net]]} {
+            set low 1e9
+            set high -1e9
+        }
+        foreach key [array names tracks *,$net] {
+            set ty $tracks($key)
+            set part [lindex [split $key ,] 0]
+            rect metal3 [expr {$sx - 0.15}] [expr {$ty - 0.1}] [expr {$reach($key) + 0.15}] [expr {$ty + 0.1}]
+            square via3 $sx $ty 0.2
+            set low [expr {min($low, $ty)}]
+            set high [expr {max($high, $ty)}]
+        }
+        vline metal4 $sx [expr {$low - 0.15}] [expr {max($high + 0.15, $low + 0.6)}] 0.2
+        if {$net in $labels || $net in $probes} {
+            box ${sx}um [expr {$low}]um ${sx}um [expr {$low}]um
+            label $net c metal4
+            if {$net in $labels} { port make }
+        }
+        incr index
+    }
+}
+
+proc finish_cell {name} {
+    select top cell
+    gds write $name.gds
+}
+
+# ------------------------------------------------------------------------------
+# int1_sc
+# ------------------------------------------------------------------------------
+
+start_cell int1_sc
+set row_index 0
+
+# control buffers and the PMOS halves of the switches
+row {
+    {XI1_P   p 0.6 0.13 1 CALB  CAL   VDD}
+    {XI2_P   p 0.6 0.13 1 CALX  CALB  VDD}
+    {XI3_P   p 0.6 0.13 1 RSTB  RSTI  VDD}
+    {XI4_P   p 0.6 0.13 1 RSTX  RSTB  VDD}
+    {XG1_P1  p 1.2 0.13 1 XG1_X PH1B  VDD}
+    {XG1_P2  p 1.2 0.13 1 GIN   CALX  XG1_X}
+    {XI5_P   p 0.6 0.13 1 GINB  GIN   VDD}
+    {XG2_P1  p 1.2 0.13 1 XG2_X PH1B  VDD}
+    {XG2_P2  p 1.2 0.13 1 GCAL  CALB  XG2_X}
+    {XI6_P   p 0.6 0.13 1 GCALB GCAL  VDD}
+    {XMP2    p 4   0.13 1 BOTP  GINB  INP}
+    {XMP4    p 2   0.13 1 BOTP  GCALB VCM}
+    {XMP7    p 8   0.13 1 DACP  DB    VREFP}
+    {XMP10   p 8   0.13 1 BOTP  PH2B  DACP}
+    {XMP13   p 8   0.13 1 OUTP  RSTB  VCM}
+    {XMP17   p 1   0.13 1 CRBP  PH2B  OUTP}
+    {XMN2    p 4   0.13 1 BOTN  GINB  INN}
+    {XMN4    p 2   0.13 1 BOTN  GCALB VCM}
+    {XMN7    p 8   0.13 1 DACN  D     VREFP}
+    {XMN10   p 8   0.13 1 BOTN  PH2B  DACN}
+    {XMN13   p 8   0.13 1 OUTN  RSTB  VCM}
+    {XMN17   p 1   0.13 1 CRBN  PH2B  OUTN}
+}
+
+# control buffers and the P side switches
+row {
+    {XI1_N   n 0.3 0.13 1 CALB  CAL   VSS}
+    {XI2_N   n 0.3 0.13 1 CALX  CALB  VSS}
+    {XI3_N   n 0.3 0.13 1 RSTB  RSTI  VSS}
+    {XI4_N   n 0.3 0.13 1 RSTX  RSTB  VSS}
+    {XG1_N1  n 0.3 0.13 1 GIN   PH1B  VSS}
+    {XG1_N2  n 0.3 0.13 1 GIN   CALX  VSS}
+    {XI5_N   n 0.3 0.13 1 GINB  GIN   VSS}
+    {XG2_N1  n 0.3 0.13 1 GCAL  PH1B  VSS}
+    {XG2_N2  n 0.3 0.13 1 GCAL  CALB  VSS}
+    {XI6_N   n 0.3 0.13 1 GCALB GCAL  VSS}
+    {XM1     n 0.5 0.13 1 CMC   RSTX  CMB}
+    {XMP1    n 2   0.13 1 BOTP  GIN   INP}
+    {XMP3    n 1   0.13 1 BOTP  GCAL  VCM}
+    {XMP5    n 2   0.13 1 TOPP  PH1E  VCMI}
+    {XMP6    n 4   0.13 1 TOPP  PH2E  SUMP}
+    {XMP8    n 2   0.13 1 DACP  DB    VREFN}
+    {XMP9    n 4   0.13 1 BOTP  PH2   DACP}
+}
+
+# remaining P side and the N side switches
+row {
+    {XMP11   n 2   0.13 1 SUMP  RSTX  VCMI}
+    {XMP12   n 4   0.13 1 OUTP  RSTX  VCM}
+    {XMP14   n 0.5 0.13 1 CRBP  PH1   VCM}
+    {XMP15   n 0.5 0.13 1 CRTP  PH1   CMB}
+    {XMP16   n 0.5 0.13 1 CRBP  PH2   OUTP}
+    {XMP18   n 0.5 0.13 1 CRTP  PH2   CMC}
+    {XMN1    n 2   0.13 1 BOTN  GIN   INN}
+    {XMN3    n 1   0.13 1 BOTN  GCAL  VCM}
+    {XMN5    n 2   0.13 1 TOPN  PH1E  VCMI}
+    {XMN6    n 4   0.13 1 TOPN  PH2E  SUMN}
+    {XMN8    n 2   0.13 1 DACN  D     VREFN}
+    {XMN9    n 4   0.13 1 BOTN  PH2   DACN}
+    {XMN11   n 2   0.13 1 SUMN  RSTX  VCMI}
+    {XMN12   n 4   0.13 1 OUTN  RSTX  VCM}
+    {XMN14   n 0.5 0.13 1 CRBN  PH1   VCM}
+    {XMN15   n 0.5 0.13 1 CRTN  PH1   CMB}
+    {XMN16   n 0.5 0.13 1 CRBN  PH2   OUTN}
+    {XMN18   n 0.5 0.13 1 CRTN  PH2   CMC}
+}
+
+# Cs1 and Ci1 share one unit of 0.625 pF (20.36 um square with the kit's
+# perimeter term), four a side for Cs1 and eight for Ci1. The 6 x 4 core is a
+# checkerboard of P and N units, and each of CP, CN, IP and IN has its centroid
+# at the array centre. A ring of dummy units on VSS gives every unit the same
+# neighbourhood.
+set unit_side  20.36
+set unit_pitch 23.06
+set plan {
+    {D  D  D  D  D  D  D  D}
+    {D  IP IN IP IN IP IN D}
+    {D  IN CP CN CP CN IP D}
+    {D  IP CN CP CN CP IN D}
+    {D  IN IP IN IP IN IP D}
+    {D  D  D  D  D  D  D  D}
+}
+array set unit_nets {
+    CP {XCSP TOPP BOTP}
+    CN {XCSN TOPN BOTN}
+    IP {XCIP SUMP OUTP}
+    IN {XCIN SUMN OUTN}
+    D  {XCD  VSS  VSS}
+}
+foreach line $plan {
+    set caps {}
+    foreach kind $line {
+        lassign $unit_nets($kind) prefix top_net bottom_net
+        if {![info exists count($prefix)]} { set count($prefix) 0 }
+        lappend caps [list ${prefix}_$count($prefix) $top_net $bottom_net]
+        incr count($prefix)
+    }
+    cap_row $caps $unit_side $unit_pitch
+}
+
+# CMFB capacitors, P and N side by side
+cap_row {{XCCP OUTP CMC} {XCCN OUTN CMC}} 12.86 16.0
+cap_row {{XCRP CRTP CRBP} {XCRN CRTN CRBN}} 6.27 10.0
+
+wire {VDD VSS INP INN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN CMC CMB
+      PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB D DB CAL RSTI} {TOPP TOPN BOTP BOTN}
+finish_cell int1_sc
+
+quit -noprompt
