@@ -4,17 +4,26 @@
 
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/modulator.toml
 B       ?=
 C       ?= tt
 
-.PHONY: all deps demo handover test pytest signoff bench clean
+.PHONY: all deps layout demo handover test pytest signoff bench clean
 
 all: test
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+
+# ------------------------------------------------------------------------------
+# drawn core, GDS under build/layout
+# ------------------------------------------------------------------------------
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl < /dev/null
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/ota1.gds
 
 # ------------------------------------------------------------------------------
 # hand-over runs at the typical corner
@@ -53,7 +62,7 @@ handover: deps
 # measurement tests, then sign-off of every configuration
 # ------------------------------------------------------------------------------
 
-test: deps pytest signoff
+test: deps layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -110,7 +110,33 @@ proc mos {name type w l nf} {
         bottom [expr {[lindex $fixed 1] * $scale}] top [expr {[lindex $fixed 3] * $scale}]]
 }
 
+# rppd with its own guard ring, one straight bar
+proc resistor {name w l} {
+    global parked
+    incr parked
+    box [expr {1000 + 50 * $parked}]um 1000um [expr {1000 + 50 * $parked}]um 1000um
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0
+    select cell $name
+    set child [lindex [lindex [what -list] 2] 0 1]
+    pushstack $child
+    select top cell
+    set whole [box values]
+    findlabel B
+    set bulk_y [lindex [box values] 1]
+    set fixed [property FIXED_BBOX]
+    set scale [expr {$bulk_y / double([lindex $fixed 1])}]
+    findlabel R1
+    set upper [lrange [box values] 0 1]
+    findlabel R2
+    set lower [lrange [box values] 0 1]
+    popstack
+    return [dict create whole $whole upper $upper lower $lower \
+        left [expr {[lindex $fixed 0] * $scale}] right [expr {[lindex $fixed 2] * $scale}] \
+        bottom [expr {[lindex $fixed 1] * $scale}] top [expr {[lindex $fixed 3] * $scale}]]
+}
+
 # devices: {name type w l nf drain gate source ?bulk?}, w per finger
+# resistors: {name r w l 1 lower_net upper_net - ?bulk?}
 proc row {devices} {
     global terminals cursor device_gap row_index
     incr row_index
@@ -119,8 +145,12 @@ proc row {devices} {
     set bottom 0.0
     foreach device $devices {
         lassign $device name type w l nf drain gate source bulk
-        if {$bulk eq ""} { set bulk [expr {$type eq "n" ? "VSS" : "VDD"}] }
-        set shape [mos $name $type $w $l $nf]
+        if {$bulk eq ""} { set bulk [expr {$type eq "p" ? "VDD" : "VSS"}] }
+        if {$type eq "r"} {
+            set shape [resistor $name $w $l]
+        } else {
+            set shape [mos $name $type $w $l $nf]
+        }
         lappend placed [list $device $bulk $shape]
         set top [expr {max($top, [dict get $shape top])}]
         set bottom [expr {min($bottom, [dict get $shape bottom])}]
@@ -143,6 +173,26 @@ proc row {devices} {
         select cell $name
         move to [expr {$origin_x + $llx}]um [expr {$center + $lly}]um
 
+        # bulk tie at the bottom left corner of the ring
+        set bx [expr {$origin_x + [dict get $shape left]}]
+        set rx [expr {$origin_x + [dict get $shape right]}]
+        set ry [expr {$center + [dict get $shape bottom]}]
+        rect metal1 [expr {$bx - 0.08}] [expr {$ry - 0.08}] [expr {$rx + 0.08}] [expr {$ry + 0.08}]
+        square metal1 $bx $ry 0.3
+        square via1 $bx $ry 0.2
+        lappend terminals [list "sd$row_index" $bulk $bx $ry down]
+        lappend sd_nets $bulk
+
+        if {$type eq "r"} {
+            lassign [dict get $shape upper] ux uy
+            lassign [dict get $shape lower] lx ly
+            lappend terminals [list "gate$row_index" $gate [expr {$origin_x + $ux}] [expr {$center + $uy}] up]
+            lappend terminals [list "sd$row_index" $drain [expr {$origin_x + $lx}] [expr {$center + $ly}] down]
+            lappend sd_nets $drain
+            set x [expr {$x + [dict get $shape right] - [dict get $shape left] + $device_gap}]
+            continue
+        }
+
         # gate lead over the top ring to a via above it
         lassign [dict get $shape gate] gx gy
         set gx [expr {$origin_x + $gx}]
@@ -156,16 +206,6 @@ proc row {devices} {
             set by [expr {$center - $gy}]
             rect metal1 [expr {$gx - 0.4}] [expr {$by - 0.08}] [expr {$gx + 0.4}] [expr {$by + 0.08}]
         }
-
-        # bulk tie at the bottom left corner of the ring
-        set bx [expr {$origin_x + [dict get $shape left]}]
-        set rx [expr {$origin_x + [dict get $shape right]}]
-        set ry [expr {$center + [dict get $shape bottom]}]
-        rect metal1 [expr {$bx - 0.08}] [expr {$ry - 0.08}] [expr {$rx + 0.08}] [expr {$ry + 0.08}]
-        square metal1 $bx $ry 0.3
-        square via1 $bx $ry 0.2
-        lappend terminals [list "sd$row_index" $bulk $bx $ry down]
-        lappend sd_nets $bulk
 
         for {set k 0} {$k <= $nf} {incr k} {
             set net [expr {$k % 2 == 0 ? $drain : $source}]
@@ -404,5 +444,90 @@ cap_row {{XCRP CRTP CRBP} {XCRN CRTN CRBN}} 6.27 10.0
 wire {VDD VSS INP INN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN CMC CMB
       PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB D DB CAL RSTI} {TOPP TOPN BOTP BOTN}
 finish_cell int1_sc
+
+# ------------------------------------------------------------------------------
+# ota1
+# ------------------------------------------------------------------------------
+
+# total width, length and fingers, as in the schematic
+array set size {
+    XM1  {120   0.8 24}
+    XM2  {120   0.8 24}
+    XM3  {80    2   16}
+    XM4  {16    2   4}
+    XM5  {16    2   4}
+    XM6  {16    1   4}
+    XM7  {16    1   4}
+    XM8  {16    2   4}
+    XM9  {16    2   4}
+    XM10 {32    4   8}
+    XM11 {32    4   8}
+    XM12 {24    4   6}
+    XM13 {24    4   6}
+    XM14 {32    1   8}
+    XM15 {32    1   8}
+    XM16 {16    4   4}
+    XM17 {9     1   2}
+    XM18 {14.8  4   4}
+    XM19 {16    2   4}
+    XM20 {8     2   2}
+    XM21 {1.5   4   1}
+    XR1  {0.5   2   1}
+    XR2  {0.5   42  1}
+    XR3  {0.5   45  1}
+}
+
+# one row entry from the table, a device split in parts keeps its finger width
+proc sized {name type drain gate source {bulk ""} {part ""} {parts 1}} {
+    global size
+    lassign $size($name) width length fingers
+    set finger_width [expr {$type eq "r" ? $width : $width / double($fingers)}]
+    return [list $name$part $type [snap $finger_width] $length [expr {$fingers / $parts}] $drain $gate $source $bulk]
+}
+
+start_cell ota1
+set row_index 0
+
+# Mirror and cascode pairs sit side by side in the same orientation.
+row [list \
+    [sized XM19 p VBP  VBP VDD] \
+    [sized XM20 p VCN  VBP VDD] \
+    [sized XM3  p TAIL VBP VDD] \
+    [sized XM4  p TP   VBP VDD] \
+    [sized XM5  p TN   VBP VDD] \
+    [sized XM6  p OUTP VCP TP] \
+    [sized XM7  p OUTN VCP TN]]
+
+# The input pair is split into halves placed A B B A in its own well on TAIL,
+# so both devices share one centroid and see the same gradient.
+row [list \
+    [sized XM1 p FN INP TAIL TAIL _A 2] \
+    [sized XM2 p FP INN TAIL TAIL _A 2] \
+    [sized XM2 p FP INN TAIL TAIL _B 2] \
+    [sized XM1 p FN INP TAIL TAIL _B 2]]
+
+row [list \
+    [sized XM8  n OUTP VCN FP] \
+    [sized XM9  n OUTN VCN FN] \
+    [sized XM14 n FP   VCS SP] \
+    [sized XM15 n FN   VCS SN] \
+    [sized XM17 n IB   VCS IBX] \
+    [sized XM21 n VCS  VCS VSS]]
+
+row [list \
+    [sized XM10 n SP  IB  VSS] \
+    [sized XM11 n SN  IB  VSS] \
+    [sized XM12 n SP  CMC VSS] \
+    [sized XM13 n SN  CMC VSS] \
+    [sized XM16 n IBX IB  VSS] \
+    [sized XM18 n VCP IB  VSS]]
+
+row [list \
+    [sized XR1 r CMB IB  -] \
+    [sized XR2 r VCP VBP -] \
+    [sized XR3 r VCS VCN -]]
+
+wire {VDD VSS INP INN OUTP OUTN CMC CMB IB} {}
+finish_cell ota1
 
 quit -noprompt
