@@ -10,7 +10,7 @@ MAIN    := signoff/modulator.toml
 B       ?=
 C       ?= tt
 
-.PHONY: all deps layout demo handover test pytest signoff bench clean
+.PHONY: all deps layout plot demo handover test pytest signoff bench clean
 
 all: test
 
@@ -24,6 +24,9 @@ deps:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/ota1.gds
+
+plot: layout
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py build/layout doc/int1_layout.png
 
 # ------------------------------------------------------------------------------
 # hand-over runs at the typical corner
