@@ -7,9 +7,8 @@
 # terminal to its own net's track, and metal4 spines on the left join the tracks
 # of one net. The capacitors reach their tracks through metal5 tabs.
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+file mkdir build/layout
+cd build/layout
 
 set pitch       0.5
 set device_gap  0.6
