@@ -497,13 +497,19 @@ row [list \
     [sized XM6  p OUTP VCP TP] \
     [sized XM7  p OUTN VCP TN]]
 
-# The input pair is split into halves placed A B B A in its own well on TAIL,
-# so both devices share one centroid and see the same gradient.
+# The input pair is split into quarters, A B B A over B A A B in two rows with
+# their own wells on TAIL, so both devices share one centroid in x and y.
 row [list \
-    [sized XM1 p FN INP TAIL TAIL _A 2] \
-    [sized XM2 p FP INN TAIL TAIL _A 2] \
-    [sized XM2 p FP INN TAIL TAIL _B 2] \
-    [sized XM1 p FN INP TAIL TAIL _B 2]]
+    [sized XM1 p FN INP TAIL TAIL _A 4] \
+    [sized XM2 p FP INN TAIL TAIL _A 4] \
+    [sized XM2 p FP INN TAIL TAIL _B 4] \
+    [sized XM1 p FN INP TAIL TAIL _B 4]]
+
+row [list \
+    [sized XM2 p FP INN TAIL TAIL _C 4] \
+    [sized XM1 p FN INP TAIL TAIL _C 4] \
+    [sized XM1 p FN INP TAIL TAIL _D 4] \
+    [sized XM2 p FP INN TAIL TAIL _D 4]]
 
 row [list \
     [sized XM8  n OUTP VCN FP] \
