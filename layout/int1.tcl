@@ -487,11 +487,14 @@ proc sized {name type drain gate source {bulk ""} {part ""} {parts 1}} {
 start_cell ota1
 set row_index 0
 
-# Mirror and cascode pairs sit side by side in the same orientation.
+# Rows are kept near the length of the input pair rows. Mirror and cascode
+# pairs sit side by side in the same orientation.
+row [list \
+    [sized XM3  p TAIL VBP VDD]]
+
 row [list \
     [sized XM19 p VBP  VBP VDD] \
     [sized XM20 p VCN  VBP VDD] \
-    [sized XM3  p TAIL VBP VDD] \
     [sized XM4  p TP   VBP VDD] \
     [sized XM5  p TN   VBP VDD] \
     [sized XM6  p OUTP VCP TP] \
@@ -517,15 +520,22 @@ row [list \
     [sized XM14 n FP   VCS SP] \
     [sized XM15 n FN   VCS SN] \
     [sized XM17 n IB   VCS IBX] \
-    [sized XM21 n VCS  VCS VSS]]
+    [sized XM21 n VCS  VCS VSS] \
+    [sized XM18 n VCP  IB  VSS]]
+
+# The fold sinks are halved and crossed, A B over B A, for one centroid.
+row [list \
+    [sized XM10 n SP IB VSS "" _A 2] \
+    [sized XM11 n SN IB VSS "" _A 2]]
 
 row [list \
-    [sized XM10 n SP  IB  VSS] \
-    [sized XM11 n SN  IB  VSS] \
+    [sized XM11 n SN IB VSS "" _B 2] \
+    [sized XM10 n SP IB VSS "" _B 2]]
+
+row [list \
     [sized XM12 n SP  CMC VSS] \
     [sized XM13 n SN  CMC VSS] \
-    [sized XM16 n IBX IB  VSS] \
-    [sized XM18 n VCP IB  VSS]]
+    [sized XM16 n IBX IB  VSS]]
 
 row [list \
     [sized XR1 r CMB IB  -] \
