@@ -233,7 +233,7 @@ proc row {devices} {
 # capacitors
 # ------------------------------------------------------------------------------
 
-# caps: {name side top_net bottom_net}, placed on a column pitch
+# caps: {name top_net bottom_net}, all of one side, on a column pitch
 proc cap_row {caps side column_pitch} {
     global terminals cursor row_index
     incr row_index
@@ -306,7 +306,6 @@ proc wire {labels probes} {
         }
         foreach key [array names tracks *,$net] {
             set ty $tracks($key)
-            set part [lindex [split $key ,] 0]
             rect metal3 [expr {$sx - 0.15}] [expr {$ty - 0.1}] [expr {$reach($key) + 0.15}] [expr {$ty + 0.1}]
             square via3 $sx $ty 0.2
             set low [expr {min($low, $ty)}]
