@@ -159,8 +159,7 @@ written and are covered as follows.
 ==========================================
 
 The first whole modulator on transistors was read as a design review, with
-the noise estimate and the whole-circuit runs repeated at tt. The findings
-whose fix belongs to the corner, noise and layout work are pending.
+the noise estimate and the whole-circuit runs repeated at tt.
 
 .. list-table::
    :header-rows: 1
@@ -176,17 +175,28 @@ whose fix belongs to the corner, noise and layout work are pending.
      - The noise estimate integrated the summing-node voltage, whose tail
        above 100 MHz never settles, left out the charge of the active trim
        units and the ladder's own noise.
-     - Pending: the sampled term from the charge that leaves the summing
-       node, flicker times 1 + Ct/Cs1, the ladder in the noise bench.
-     - Pending: bench ``noise`` and tests of the estimate with known
-       answers.
+     - The sampled term is the charge that leaves the summing nodes at the
+       end of phase 2 (Cs1, the active trim units and the top-plate wires)
+       over Cs1 and the OSR, swept to 10 GHz. Flicker comes from the same
+       spectrum, so it carries 1 + Ct/Cs1 (1.352 simulated against 1.356).
+       The ladder is in the noise bench, and the capacitances are read by
+       net from the netlist, so unit arrays and extracted cells serve.
+     - Bench ``noise`` at code 32 and full trim at every corner, on the
+       extracted ota1 and int1_sc. Tests in tests/test_noise.py: kT/C of an
+       RC, a 1/f spectrum of known in-band integral, capacitors of unit and
+       extracted netlists, missing capacitors and garbled spectra. On the
+       first-cut ota1 the corrected bench gave 15.04 and 19.29 µV at tt.
    * - L2
      - serious
-     - Once estimated correctly the noise misses at every code, with the
+     - Once estimated correctly the noise missed at every code, with the
        input pair's flicker the largest term.
-     - Pending: ota1 resized for flicker and noise factor, Cs1 kept at
-       2.5 pF, no chopping.
-     - Pending: benches ``noise``, ``ota1`` and ``settle`` at every corner.
+     - The input pair of ota1 is 1440/1.6 µm (24 times the first cut's
+       gate area), and the PMOS sources and NMOS sinks are four times
+       longer at half the W/L. The CMC devices stay at 24/8 µm to keep the
+       CMFB strong. Cs1 stays 2.5 pF, no chopping, 82 µA at tt.
+     - Benches ``noise``, ``ota1``, ``settle`` and ``trim`` at every corner,
+       ``mod_dc`` at every corner in CI. Two thirds of the remaining sampled
+       term is the phase-2 kT/C of the switches, which no OTA change removes.
    * - L3
      - serious
      - The segment driver simulated every segment twice and added up a

@@ -1,6 +1,6 @@
 # jerkfree_sigmadelta design notes
 
-Each entry is a failure met while the first transistor-level modulator was built, with its cause and its fix. Figures are from ngspice runs of the schematic at the corner named; none comes from a layout, since nothing is drawn yet.
+Each entry is a failure met while the transistor-level modulator was built and its first integrator drawn, with its cause and its fix. Figures are from ngspice runs at the corner named, of the schematic unless the entry says that the drawn cells were extracted.
 
 ## 1 Whole circuit
 
@@ -24,6 +24,21 @@ Each entry is a failure met while the first transistor-level modulator was built
 5. The reset switches were too weak against the OTA output current and left x1 at −0.11 V at ss_cold. They were widened (SUM 2 µm, output gates 4/8 µm).
 6. The operating point failed wherever a cap_cmim plate had no DC path, because the kit's 55 mΩ series resistor forms a floating island. Cc has its top plate on the output, idle trim top plates are held at VCMI, and the transient benches start in phase 1.
 7. The first trim reference was spoiled by the common-mode feedback still settling after reset (45 mV, then 4.6 mV of input common-mode shift). The trim bench waits 8 idle cycles and takes the mean of the first and last code-32 states.
+8. The first noise estimate integrated the summing-node voltage above 10 kHz. Its tail above 100 MHz never settles, and it left out the charge of the active trim units and the ladder's own noise. The estimate now takes the charge that leaves the summing nodes at the end of phase 2 (Cs1, the active trim units and the top-plate wires) over Cs1, swept to 10 GHz. Flicker is read from the same spectrum, so it carries 1 + Ct/Cs1 (1.352 simulated against 1.356). On the first-cut ota1 it gave 15.04 µV at code 32 and 19.29 µV at full trim (tt, 85 C, bench noise).
+9. With the corrected estimate the noise missed at every code, and the input pair gave 76 % of the flicker. Eight attempts are summarised below (full trim, 85 C, schematic, bench noise). The pair is now 1440/1.6 µm, and the PMOS sources and NMOS sinks are four times longer at half the W/L, so their flicker and gm add little. Two thirds of the remaining sampled term is the switches' phase-2 kT/C of Cs1, which no OTA change removes, so with the phase-1 kT/C it sets a floor near 10.7 µV.
+
+   | attempt | change | noise at full trim |
+   |---|---|---|
+   | A | pair 480/1.6 µm, fold devices at twice L | 12.11 µV at tt, missed |
+   | B | pair 480/3.2 µm, fold devices at twice W and L of 8 and 16 µm | 11.89 µV at ff_hot |
+   | C | A's pair with B's fold devices | 11.77 µV at tt |
+   | D | pair 960/1.6 µm | 11.51 µV at ff_hot |
+   | E | B with a 25 % larger tail | 11.80 µV at ff_hot, output common mode 41 mV off, dropped |
+   | G | pair 1920/0.8 µm | 11.37 µV at ff_hot |
+   | F | pair 1440/1.6 µm with B's fold devices | 11.23 µV at ff_hot, trim rows missed (item 10) |
+   | H | F with the CMC devices at 24/8 µm | 10.41 to 11.28 µV, every row met |
+
+10. With the CMC devices at the sinks' 16 µm length, trim_vcmi reached 423 mV at ss_cold and trim_vcmi_shift 5.2 mV at ff_hot. About 1540 µm² of gate on CMC, against the 250 fF CMFB capacitors, weakens the switched-capacitor CMFB. XM12 and XM13 are now 24/8 µm (the same ratio to the IB diode), which gives 399.9 to 402.3 mV and a shift of at most 0.78 mV.
 
 ### 2.2 ota2, int2_sc and summer
 
