@@ -84,3 +84,16 @@ The difference of the 48- and 16-cycle runs gives 1.96 s and about 1450 Newton i
 So the budget of 1.6 s a cycle is missed. A 544-cycle run takes about 18 minutes of one thread on a quiet machine, against 15. In CI the whole-circuit runs share the machine with each other and with the block benches, and a cycle cost 2.33 to 2.46 s in one clean-clone run and 2.79 to 2.98 s in the next, on the same code. mod_dc then took 21 to 27 minutes and the 656-cycle hand-over run 26 to 31, against 20, and the whole CI run 31 and 35 minutes, against 30. The budget stays in signoff/pending with these figures. The datasheet gives the figures of the last CI run.
 
 The trim bench runs with tmax 5 ns in place of 2 ns, because the planted fault reruns it at every corner after all other benches. At tt its figures moved by less than 0.001 step (weight error 0.0208 against 0.0205) and it took 190 s in place of 244 s.
+
+## 4 Drawn core
+
+ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's generators. Every row of devices has a channel of metal3 tracks above it for the gates and one below it for sources, drains and bulk ties. Metal2 stubs drop from each terminal to its net's track, and metal4 spines on the left join the tracks of one net. The capacitors reach their tracks through metal5 tabs. Cs1 is four and Ci1 eight units of 0.625 pF a side, in a P/N checkerboard whose four groups share the array's centre, inside a ring of 20 dummies. The input pair is split into quarters (A B B A over B A A B).
+
+1. Magic refused to place a cell on an exact copy of itself when two devices had identical parameters. Each new device is placed apart from the others until its row is placed.
+2. With the kit's gate vias, a 0.3 µm switch has its gate and drain metal2 about 0.1 µm apart, below the 0.21 µm minimum. The gate vias are left out, and the gate leaves on metal1 over a guard ring whose top side has no contact.
+3. Dropping the bottom gate contact brought the ring within 0.3 µm of the gate (22 pSD.i and 35 pSD.j errors). The bottom gate contact is kept.
+4. Ring metal drawn only over the contacts left small metal1 islands (20, then 77 M1.d errors). The ring now has contacts on its bottom side only, the lone bottom gate contact is widened, and the metal of each 0.3 µm source or drain contact is extended outward.
+5. Magic writes rppd without its EXTBlock layer (111/0). layout/extblock.py adds it after the script has run.
+6. The resized ota1 first came out at 109,600 µm² in very long rows. The rows are now kept near the length of the input pair rows, which gives 45,354 µm².
+7. Magic exits with status 0 even when the Tcl script fails, so a broken script shows only as a missing or stale GDS. The layout tests and signoff's DRC and LVS then fail on it.
+8. The long parallel metal3 tracks in the capacitor channels add 80 fF from SUMP to OUTP, 34 fF from OUTP to SUMN and 45 fF from TOPP to BOTP (the same on the N side). This moves the integrator gain by about 1.6 % and lowers the extracted unity-gain frequency of the ota1 bench from 7.54 to 6.29 MHz at tt. Every row still holds on the extracted cells, so the track pitch was left as drawn.
