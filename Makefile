@@ -9,7 +9,7 @@ MAIN    := signoff/modulator.toml
 B       ?=
 C       ?= tt
 
-.PHONY: all deps demo handover test pytest signoff bench clean
+.PHONY: all deps demo handover test pytest signoff bench crossings clean
 
 all: test
 
@@ -60,6 +60,28 @@ pytest:
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+
+# ------------------------------------------------------------------------------
+# crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+CROSS         := benches/crossings.toml
+CROSS_CORNERS ?= ff_hot_low ss_hot_high sf_cold_low fs_cold_low ss_fastrc_cold ff_slowrc_hot
+CROSS_ALL     := bias ladder clkgen comparator ota1 ota2 settle settle2 trim noise offset mod_short
+CROSS_BENCHES ?= $(CROSS_ALL)
+CROSS_JOBS    ?= 3
+CROSS_RUN     := signoff sim $(CROSS) BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH
+
+# Each bench at each corner is one run in a folder of its own, so a subset can
+# be rerun by setting CROSS_BENCHES or CROSS_CORNERS. The document always
+# lists every bench and corner, and says where a run left no table.
+crossings:
+	mkdir -p $(CROSS_CORNERS:%=build/crossings/%)
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo $$corner $$bench; done; done | \
+	  xargs -P $(CROSS_JOBS) -L 1 sh -c '$(subst BENCH,$$1,$(subst CORNER,$$0,$(CROSS_RUN))) \
+	    > build/crossings/$$0/$$1.log 2>&1; echo $$? > build/crossings/$$0/$$1.status'
+	$(PYTHON) -m jerkfree.crossings $(CROSS) build/crossings doc/crossings.md --command "$(CROSS_RUN)" \
+	  $(CROSS_ALL)
 
 # ------------------------------------------------------------------------------
 # one bench at one corner

@@ -68,8 +68,8 @@ RP2EB  P2EBS PH2EB 50
 * ------------------------------------------------------------------------------
 
 * Inputs shorted by CAL throughout, RSTI for cycles 0 to 2. D alternates from
-* cycle 3 on, so the DAC cancels over each pair of cycles. Cycles 3 to 10 let
-* the common-mode feedback settle before the first state.
+* cycle 3 on, so the DAC cancels over each pair of cycles. CMC starts from its
+* replica level at the release, so the first state can follow at cycle 5.
 VCAL   CALS 0 {vdd}
 RCAL   CALS CAL 1k
 VRST   RSTS 0 PWL(0 {vdd} {3*tper+30n-toff} {vdd} {3*tper+32n-toff} 0)
@@ -82,40 +82,40 @@ VIN0   IN0 0 0.6
 RINP   IN0 INP 1k
 RINN   IN0 INN 1k
 
-* Trim states of two cycles each from cycle 11, set early in phase 1 as the
+* Trim states of two cycles each from cycle 5, set early in phase 1 as the
 * logic does on CLKD: code 32, code 0, code 63, each TMAG bit alone with
 * TSIGN 0 and with TSIGN 1, and code 32 again.
-VTS    TSS 0 PWL(0 0 {13*tper+30n-toff} 0 {13*tper+32n-toff} {vdd}
-+      {15*tper+30n-toff} {vdd} {15*tper+32n-toff} 0 {29*tper+30n-toff} 0
-+      {29*tper+32n-toff} {vdd} {41*tper+30n-toff} {vdd} {41*tper+32n-toff} 0)
-VTM0   TM0S 0 PWL(0 0 {15*tper+30n-toff} 0 {15*tper+32n-toff} {vdd}
-+      {19*tper+30n-toff} {vdd} {19*tper+32n-toff} 0 {29*tper+30n-toff} 0
-+      {29*tper+32n-toff} {vdd} {31*tper+30n-toff} {vdd} {31*tper+32n-toff} 0)
-VTM1   TM1S 0 PWL(0 0 {15*tper+30n-toff} 0 {15*tper+32n-toff} {vdd}
-+      {17*tper+30n-toff} {vdd} {17*tper+32n-toff} 0 {19*tper+30n-toff} 0
+VTS    TSS 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
++      {9*tper+30n-toff} {vdd} {9*tper+32n-toff} 0 {23*tper+30n-toff} 0
++      {23*tper+32n-toff} {vdd} {35*tper+30n-toff} {vdd} {35*tper+32n-toff} 0)
+VTM0   TM0S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
++      {13*tper+30n-toff} {vdd} {13*tper+32n-toff} 0 {23*tper+30n-toff} 0
++      {23*tper+32n-toff} {vdd} {25*tper+30n-toff} {vdd} {25*tper+32n-toff} 0)
+VTM1   TM1S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
++      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0 {13*tper+30n-toff} 0
++      {13*tper+32n-toff} {vdd} {15*tper+30n-toff} {vdd} {15*tper+32n-toff} 0
++      {25*tper+30n-toff} 0 {25*tper+32n-toff} {vdd} {27*tper+30n-toff} {vdd}
++      {27*tper+32n-toff} 0)
+VTM2   TM2S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
++      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0 {15*tper+30n-toff} 0
++      {15*tper+32n-toff} {vdd} {17*tper+30n-toff} {vdd} {17*tper+32n-toff} 0
++      {27*tper+30n-toff} 0 {27*tper+32n-toff} {vdd} {29*tper+30n-toff} {vdd}
++      {29*tper+32n-toff} 0)
+VTM3   TM3S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
++      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0 {17*tper+30n-toff} 0
++      {17*tper+32n-toff} {vdd} {19*tper+30n-toff} {vdd} {19*tper+32n-toff} 0
++      {29*tper+30n-toff} 0 {29*tper+32n-toff} {vdd} {31*tper+30n-toff} {vdd}
++      {31*tper+32n-toff} 0)
+VTM4   TM4S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
++      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0 {19*tper+30n-toff} 0
 +      {19*tper+32n-toff} {vdd} {21*tper+30n-toff} {vdd} {21*tper+32n-toff} 0
 +      {31*tper+30n-toff} 0 {31*tper+32n-toff} {vdd} {33*tper+30n-toff} {vdd}
 +      {33*tper+32n-toff} 0)
-VTM2   TM2S 0 PWL(0 0 {15*tper+30n-toff} 0 {15*tper+32n-toff} {vdd}
-+      {17*tper+30n-toff} {vdd} {17*tper+32n-toff} 0 {21*tper+30n-toff} 0
+VTM5   TM5S 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
++      {9*tper+30n-toff} {vdd} {9*tper+32n-toff} 0 {21*tper+30n-toff} 0
 +      {21*tper+32n-toff} {vdd} {23*tper+30n-toff} {vdd} {23*tper+32n-toff} 0
 +      {33*tper+30n-toff} 0 {33*tper+32n-toff} {vdd} {35*tper+30n-toff} {vdd}
 +      {35*tper+32n-toff} 0)
-VTM3   TM3S 0 PWL(0 0 {15*tper+30n-toff} 0 {15*tper+32n-toff} {vdd}
-+      {17*tper+30n-toff} {vdd} {17*tper+32n-toff} 0 {23*tper+30n-toff} 0
-+      {23*tper+32n-toff} {vdd} {25*tper+30n-toff} {vdd} {25*tper+32n-toff} 0
-+      {35*tper+30n-toff} 0 {35*tper+32n-toff} {vdd} {37*tper+30n-toff} {vdd}
-+      {37*tper+32n-toff} 0)
-VTM4   TM4S 0 PWL(0 0 {15*tper+30n-toff} 0 {15*tper+32n-toff} {vdd}
-+      {17*tper+30n-toff} {vdd} {17*tper+32n-toff} 0 {25*tper+30n-toff} 0
-+      {25*tper+32n-toff} {vdd} {27*tper+30n-toff} {vdd} {27*tper+32n-toff} 0
-+      {37*tper+30n-toff} 0 {37*tper+32n-toff} {vdd} {39*tper+30n-toff} {vdd}
-+      {39*tper+32n-toff} 0)
-VTM5   TM5S 0 PWL(0 0 {13*tper+30n-toff} 0 {13*tper+32n-toff} {vdd}
-+      {15*tper+30n-toff} {vdd} {15*tper+32n-toff} 0 {27*tper+30n-toff} 0
-+      {27*tper+32n-toff} {vdd} {29*tper+30n-toff} {vdd} {29*tper+32n-toff} 0
-+      {39*tper+30n-toff} 0 {39*tper+32n-toff} {vdd} {41*tper+30n-toff} {vdd}
-+      {41*tper+32n-toff} 0)
 RTS    TSS TSIGN 1k
 RTM0   TM0S TMAG0 1k
 RTM1   TM1S TMAG1 1k
@@ -143,8 +143,8 @@ XS     VDD VSS INP INN OUTP OUTN X2P X2N VCM PH1 PH1B PH1E PH1EB PH2 PH2B PH2E P
 * analysis
 * ------------------------------------------------------------------------------
 
-.option reltol=1e-5
-.tran 1n {44*tper-toff} 0 5n
+.option reltol=1e-4
+.tran 1n {38*tper-toff} 0 5n
 .save v(OUTP) v(OUTN) v(SUMP) v(SUMN) v(VREFP) v(VREFN)
 
 .control
@@ -157,7 +157,19 @@ let tper = 1953.1e-9
 let th = tper/2
 let toff = 20e-9
 
-* x1 at the end of phase 1 of cycles 11 to 43
+* x1 at the end of phase 1 of cycles 5 to 37
+let tx = 5*tper + th - 25e-9 - toff
+meas tran x5 find vx at=$&tx
+let tx = 6*tper + th - 25e-9 - toff
+meas tran x6 find vx at=$&tx
+let tx = 7*tper + th - 25e-9 - toff
+meas tran x7 find vx at=$&tx
+let tx = 8*tper + th - 25e-9 - toff
+meas tran x8 find vx at=$&tx
+let tx = 9*tper + th - 25e-9 - toff
+meas tran x9 find vx at=$&tx
+let tx = 10*tper + th - 25e-9 - toff
+meas tran x10 find vx at=$&tx
 let tx = 11*tper + th - 25e-9 - toff
 meas tran x11 find vx at=$&tx
 let tx = 12*tper + th - 25e-9 - toff
@@ -212,49 +224,37 @@ let tx = 36*tper + th - 25e-9 - toff
 meas tran x36 find vx at=$&tx
 let tx = 37*tper + th - 25e-9 - toff
 meas tran x37 find vx at=$&tx
-let tx = 38*tper + th - 25e-9 - toff
-meas tran x38 find vx at=$&tx
-let tx = 39*tper + th - 25e-9 - toff
-meas tran x39 find vx at=$&tx
-let tx = 40*tper + th - 25e-9 - toff
-meas tran x40 find vx at=$&tx
-let tx = 41*tper + th - 25e-9 - toff
-meas tran x41 find vx at=$&tx
-let tx = 42*tper + th - 25e-9 - toff
-meas tran x42 find vx at=$&tx
-let tx = 43*tper + th - 25e-9 - toff
-meas tran x43 find vx at=$&tx
 let tx = 3*tper + th - 25e-9 - toff
 meas tran vref find v(VREFP) at=$&tx
 meas tran vrefn find v(VREFN) at=$&tx
 let vref = vref - vrefn
 
 * OTA input common mode at the end of phase 2, code 32 and code 0
-let tx = 12*tper - 25e-9 - toff
+let tx = 6*tper - 25e-9 - toff
 meas tran cm32 find vcm at=$&tx
-let tx = 14*tper - 25e-9 - toff
+let tx = 8*tper - 25e-9 - toff
 meas tran cm0 find vcm at=$&tx
 
 * gain from the DAC steps of every pair, trim from the change over each pair
-let a1 = ((x13 - 2*x12 + x11) + (x15 - 2*x14 + x13) + (x17 - 2*x16 + x15) + (x19 - 2*x18 + x17) + (x21 - 2*x20 + x19)
-+ + (x23 - 2*x22 + x21) + (x25 - 2*x24 + x23) + (x27 - 2*x26 + x25) + (x29 - 2*x28 + x27) + (x31 - 2*x30 + x29)
-+ + (x33 - 2*x32 + x31) + (x35 - 2*x34 + x33) + (x37 - 2*x36 + x35) + (x39 - 2*x38 + x37) + (x41 - 2*x40 + x39) + (x43 - 2*x42 + x41))/(16*2*vref)
-let u0 = (x13 - x11)/(2*a1)
-let u1 = (x15 - x13)/(2*a1)
-let u2 = (x17 - x15)/(2*a1)
-let u3 = (x19 - x17)/(2*a1)
-let u4 = (x21 - x19)/(2*a1)
-let u5 = (x23 - x21)/(2*a1)
-let u6 = (x25 - x23)/(2*a1)
-let u7 = (x27 - x25)/(2*a1)
-let u8 = (x29 - x27)/(2*a1)
-let u9 = (x31 - x29)/(2*a1)
-let u10 = (x33 - x31)/(2*a1)
-let u11 = (x35 - x33)/(2*a1)
-let u12 = (x37 - x35)/(2*a1)
-let u13 = (x39 - x37)/(2*a1)
-let u14 = (x41 - x39)/(2*a1)
-let u15 = (x43 - x41)/(2*a1)
+let a1 = ((x7 - 2*x6 + x5) + (x9 - 2*x8 + x7) + (x11 - 2*x10 + x9) + (x13 - 2*x12 + x11) + (x15 - 2*x14 + x13)
++ + (x17 - 2*x16 + x15) + (x19 - 2*x18 + x17) + (x21 - 2*x20 + x19) + (x23 - 2*x22 + x21) + (x25 - 2*x24 + x23)
++ + (x27 - 2*x26 + x25) + (x29 - 2*x28 + x27) + (x31 - 2*x30 + x29) + (x33 - 2*x32 + x31) + (x35 - 2*x34 + x33) + (x37 - 2*x36 + x35))/(16*2*vref)
+let u0 = (x7 - x5)/(2*a1)
+let u1 = (x9 - x7)/(2*a1)
+let u2 = (x11 - x9)/(2*a1)
+let u3 = (x13 - x11)/(2*a1)
+let u4 = (x15 - x13)/(2*a1)
+let u5 = (x17 - x15)/(2*a1)
+let u6 = (x19 - x17)/(2*a1)
+let u7 = (x21 - x19)/(2*a1)
+let u8 = (x23 - x21)/(2*a1)
+let u9 = (x25 - x23)/(2*a1)
+let u10 = (x27 - x25)/(2*a1)
+let u11 = (x29 - x27)/(2*a1)
+let u12 = (x31 - x29)/(2*a1)
+let u13 = (x33 - x31)/(2*a1)
+let u14 = (x35 - x33)/(2*a1)
+let u15 = (x37 - x35)/(2*a1)
 let uref = (u0 + u15)/2
 let t0 = 1000*(u1 - uref)
 let t63 = 1000*(u2 - uref)
