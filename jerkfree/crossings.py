@@ -54,6 +54,18 @@ def run_result(results, corner, bench):
     return rows, ""
 
 
+def log_lines(results, corner, bench):
+    """signoff's own lines on the rows of one run that were not met, without the folder hint."""
+    log = Path(results) / corner / f"{bench}.log"
+    if not log.is_file():
+        return [f"{bench} at {corner}: no log"]
+    lines = []
+    for line in log.read_text().splitlines():
+        if line.startswith("row ") and ", met" not in line:
+            lines.append(line.split("; see ")[0])
+    return lines
+
+
 def process_words(corner):
     passives = corner.get("res", "typ")
     if corner.get("cap", passives) != passives:
@@ -125,6 +137,10 @@ def document(config, results, benches, command):
             "|---|---|---|---|",
         ]
         lines += [f"| {corner} | {bench} | {row} | {status} |" for corner, bench, row, status in misses]
+        lines += ["", "signoff printed the lines below for those runs.", "", "```"]
+        for corner, bench in dict.fromkeys((corner, bench) for corner, bench, _row, _status in misses):
+            lines += log_lines(results, corner, bench)
+        lines.append("```")
     else:
         lines.append("Every row was met at every crossing.")
     return "\n".join(lines) + "\n", len(misses)

@@ -56,13 +56,18 @@ def test_missed_row_is_listed_and_fails(tmp_path):
     text, misses = crossings.document(config, runs, ["clkgen"], "signoff sim")
     assert misses == 1
     assert "| sf_cold_low | clkgen | non-overlap gap | missed on the schematic |" in text
+    assert "clkgen at sf_cold_low: no log" in text
 
 
 def test_run_without_table_is_a_failure(tmp_path):
     config, runs = results(tmp_path, {("ff_hot_low", "bias"): (None, 2), ("sf_cold_low", "bias"): (MET, 0)})
+    (runs / "ff_hot_low" / "bias.log").write_text(
+        "row bias_ib1, not measured: timestep too small; see build/x\nrow bias_ib2, met on the schematic: 5 uA\n")
     output = tmp_path / "crossings.md"
     assert crossings.main([str(config), str(runs), str(output), "--command", "signoff sim", "bias"]) == 1
-    assert "| ff_hot_low | bias |  | no table (exit 2) |" in output.read_text()
+    text = output.read_text()
+    assert "| ff_hot_low | bias |  | no table (exit 2) |" in text
+    assert "row bias_ib1, not measured: timestep too small\n" in text and "bias_ib2" not in text
 
 
 def test_garbled_table_is_a_failure(tmp_path):
