@@ -83,39 +83,45 @@ RINP   IN0 INP 1k
 RINN   IN0 INN 1k
 
 * Trim states of two cycles each from cycle 5, set early in phase 1 as the
-* logic does on CLKD: code 32, code 0, code 63, each TMAG bit alone with
-* TSIGN 0 and with TSIGN 1, and code 32 again.
-VTS    TSS 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
-+      {9*tper+30n-toff} {vdd} {9*tper+32n-toff} 0 {23*tper+30n-toff} 0
-+      {23*tper+32n-toff} {vdd} {35*tper+30n-toff} {vdd} {35*tper+32n-toff} 0)
-VTM0   TM0S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
-+      {13*tper+30n-toff} {vdd} {13*tper+32n-toff} 0 {23*tper+30n-toff} 0
-+      {23*tper+32n-toff} {vdd} {25*tper+30n-toff} {vdd} {25*tper+32n-toff} 0)
-VTM1   TM1S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
-+      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0 {13*tper+30n-toff} 0
-+      {13*tper+32n-toff} {vdd} {15*tper+30n-toff} {vdd} {15*tper+32n-toff} 0
-+      {25*tper+30n-toff} 0 {25*tper+32n-toff} {vdd} {27*tper+30n-toff} {vdd}
-+      {27*tper+32n-toff} 0)
-VTM2   TM2S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
-+      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0 {15*tper+30n-toff} 0
-+      {15*tper+32n-toff} {vdd} {17*tper+30n-toff} {vdd} {17*tper+32n-toff} 0
-+      {27*tper+30n-toff} 0 {27*tper+32n-toff} {vdd} {29*tper+30n-toff} {vdd}
-+      {29*tper+32n-toff} 0)
-VTM3   TM3S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
-+      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0 {17*tper+30n-toff} 0
-+      {17*tper+32n-toff} {vdd} {19*tper+30n-toff} {vdd} {19*tper+32n-toff} 0
-+      {29*tper+30n-toff} 0 {29*tper+32n-toff} {vdd} {31*tper+30n-toff} {vdd}
-+      {31*tper+32n-toff} 0)
-VTM4   TM4S 0 PWL(0 0 {9*tper+30n-toff} 0 {9*tper+32n-toff} {vdd}
-+      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0 {19*tper+30n-toff} 0
-+      {19*tper+32n-toff} {vdd} {21*tper+30n-toff} {vdd} {21*tper+32n-toff} 0
-+      {31*tper+30n-toff} 0 {31*tper+32n-toff} {vdd} {33*tper+30n-toff} {vdd}
-+      {33*tper+32n-toff} 0)
-VTM5   TM5S 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
-+      {9*tper+30n-toff} {vdd} {9*tper+32n-toff} 0 {21*tper+30n-toff} 0
-+      {21*tper+32n-toff} {vdd} {23*tper+30n-toff} {vdd} {23*tper+32n-toff} 0
-+      {33*tper+30n-toff} 0 {33*tper+32n-toff} {vdd} {35*tper+30n-toff} {vdd}
-+      {35*tper+32n-toff} 0)
+* logic does on CLKD: code 32, code 63, each TMAG bit alone with TSIGN 0 and
+* with TSIGN 1, code 32 again and code 0. Code 0 comes last because the input
+* common mode is still settling from the reset for the first few states.
+VTS    TSS 0 PWL(0 0 {21*tper+30n-toff} 0 {21*tper+32n-toff} {vdd}
++      {33*tper+30n-toff} {vdd} {33*tper+32n-toff} 0
++      {35*tper+30n-toff} 0 {35*tper+32n-toff} {vdd})
+VTM0   TM0S 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
++      {11*tper+30n-toff} {vdd} {11*tper+32n-toff} 0
++      {21*tper+30n-toff} 0 {21*tper+32n-toff} {vdd}
++      {23*tper+30n-toff} {vdd} {23*tper+32n-toff} 0)
+VTM1   TM1S 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
++      {9*tper+30n-toff} {vdd} {9*tper+32n-toff} 0
++      {11*tper+30n-toff} 0 {11*tper+32n-toff} {vdd}
++      {13*tper+30n-toff} {vdd} {13*tper+32n-toff} 0
++      {23*tper+30n-toff} 0 {23*tper+32n-toff} {vdd}
++      {25*tper+30n-toff} {vdd} {25*tper+32n-toff} 0)
+VTM2   TM2S 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
++      {9*tper+30n-toff} {vdd} {9*tper+32n-toff} 0
++      {13*tper+30n-toff} 0 {13*tper+32n-toff} {vdd}
++      {15*tper+30n-toff} {vdd} {15*tper+32n-toff} 0
++      {25*tper+30n-toff} 0 {25*tper+32n-toff} {vdd}
++      {27*tper+30n-toff} {vdd} {27*tper+32n-toff} 0)
+VTM3   TM3S 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
++      {9*tper+30n-toff} {vdd} {9*tper+32n-toff} 0
++      {15*tper+30n-toff} 0 {15*tper+32n-toff} {vdd}
++      {17*tper+30n-toff} {vdd} {17*tper+32n-toff} 0
++      {27*tper+30n-toff} 0 {27*tper+32n-toff} {vdd}
++      {29*tper+30n-toff} {vdd} {29*tper+32n-toff} 0)
+VTM4   TM4S 0 PWL(0 0 {7*tper+30n-toff} 0 {7*tper+32n-toff} {vdd}
++      {9*tper+30n-toff} {vdd} {9*tper+32n-toff} 0
++      {17*tper+30n-toff} 0 {17*tper+32n-toff} {vdd}
++      {19*tper+30n-toff} {vdd} {19*tper+32n-toff} 0
++      {29*tper+30n-toff} 0 {29*tper+32n-toff} {vdd}
++      {31*tper+30n-toff} {vdd} {31*tper+32n-toff} 0)
+VTM5   TM5S 0 PWL(0 0 {19*tper+30n-toff} 0 {19*tper+32n-toff} {vdd}
++      {21*tper+30n-toff} {vdd} {21*tper+32n-toff} 0
++      {31*tper+30n-toff} 0 {31*tper+32n-toff} {vdd}
++      {33*tper+30n-toff} {vdd} {33*tper+32n-toff} 0
++      {35*tper+30n-toff} 0 {35*tper+32n-toff} {vdd})
 RTS    TSS TSIGN 1k
 RTM0   TM0S TMAG0 1k
 RTM1   TM1S TMAG1 1k
@@ -230,9 +236,9 @@ meas tran vrefn find v(VREFN) at=$&tx
 let vref = vref - vrefn
 
 * OTA input common mode at the end of phase 2, code 32 and code 0
-let tx = 6*tper - 25e-9 - toff
+let tx = 34*tper - 25e-9 - toff
 meas tran cm32 find vcm at=$&tx
-let tx = 8*tper - 25e-9 - toff
+let tx = 36*tper - 25e-9 - toff
 meas tran cm0 find vcm at=$&tx
 
 * gain from the DAC steps of every pair, trim from the change over each pair
@@ -255,22 +261,22 @@ let u12 = (x31 - x29)/(2*a1)
 let u13 = (x33 - x31)/(2*a1)
 let u14 = (x35 - x33)/(2*a1)
 let u15 = (x37 - x35)/(2*a1)
-let uref = (u0 + u15)/2
-let t0 = 1000*(u1 - uref)
-let t63 = 1000*(u2 - uref)
+let uref = (u0 + u14)/2
+let t0 = 1000*(u15 - uref)
+let t63 = 1000*(u1 - uref)
 let step_mv = (t63 - t0)/63
-let w0p_mv = 1000*(u3 - uref)
-let w1p_mv = 1000*(u4 - uref)
-let w2p_mv = 1000*(u5 - uref)
-let w3p_mv = 1000*(u6 - uref)
-let w4p_mv = 1000*(u7 - uref)
-let w5p_mv = 1000*(u8 - uref)
-let w0n_mv = 1000*(u9 - uref)
-let w1n_mv = 1000*(u10 - uref)
-let w2n_mv = 1000*(u11 - uref)
-let w3n_mv = 1000*(u12 - uref)
-let w4n_mv = 1000*(u13 - uref)
-let w5n_mv = 1000*(u14 - uref)
+let w0p_mv = 1000*(u2 - uref)
+let w1p_mv = 1000*(u3 - uref)
+let w2p_mv = 1000*(u4 - uref)
+let w3p_mv = 1000*(u5 - uref)
+let w4p_mv = 1000*(u6 - uref)
+let w5p_mv = 1000*(u7 - uref)
+let w0n_mv = 1000*(u8 - uref)
+let w1n_mv = 1000*(u9 - uref)
+let w2n_mv = 1000*(u10 - uref)
+let w3n_mv = 1000*(u11 - uref)
+let w4n_mv = 1000*(u12 - uref)
+let w5n_mv = 1000*(u13 - uref)
 let e0p = abs(w0p_mv - 1*step_mv)/abs(step_mv)
 let e0n = abs(w0n_mv + 1*step_mv)/abs(step_mv)
 let e1p = abs(w1p_mv - 2*step_mv)/abs(step_mv)
