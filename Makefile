@@ -73,12 +73,13 @@ CROSS_JOBS    ?= 3
 CROSS_RUN     := signoff sim $(CROSS) BENCH --corner CORNER --samples 0 -j 1 --out build/crossings/CORNER/BENCH
 
 # Each bench at each corner is one run in a folder of its own, so a subset can
-# be rerun by setting CROSS_BENCHES or CROSS_CORNERS. The document always
-# lists every bench and corner, and says where a run left no table.
+# be rerun by setting CROSS_BENCHES or CROSS_CORNERS, and CROSS_BENCHES= only
+# remakes the document. The document always lists every bench and corner, and
+# says where a run left no table.
 crossings:
 	mkdir -p $(CROSS_CORNERS:%=build/crossings/%)
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do echo $$corner $$bench; done; done | \
-	  xargs -P $(CROSS_JOBS) -L 1 sh -c '$(subst BENCH,$$1,$(subst CORNER,$$0,$(CROSS_RUN))) \
+	  xargs -r -P $(CROSS_JOBS) -L 1 sh -c '$(subst BENCH,$$1,$(subst CORNER,$$0,$(CROSS_RUN))) \
 	    > build/crossings/$$0/$$1.log 2>&1; echo $$? > build/crossings/$$0/$$1.status'
 	$(PYTHON) -m jerkfree.crossings $(CROSS) build/crossings doc/crossings.md --command "$(CROSS_RUN)" \
 	  $(CROSS_ALL)

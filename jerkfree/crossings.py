@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -30,7 +31,8 @@ def table_rows(path):
         raise TableError(f"{path}: not a signoff results table")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        # an escaped bar (\|) belongs to the text of a cell
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip("|"))]
         if len(cells) != 8:
             raise TableError(f"{path}: row with {len(cells)} cells: {line}")
         rows.append(cells)

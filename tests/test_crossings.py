@@ -51,6 +51,14 @@ def test_every_row_met(tmp_path):
     assert "Every row was met" in text
 
 
+def test_escaped_bar_stays_in_its_cell(tmp_path):
+    row = "| whole modulator: \\|density - 0.625\\| over 64 cycles | at most 1.6 | 0 | % | tt | 0 | 0 | met on the schematic |\n"
+    config, runs = results(tmp_path, {("ff_hot_low", "mod_short"): (HEAD + row, 0), ("sf_cold_low", "mod_short"): (HEAD + row, 0)})
+    text, misses = crossings.document(config, runs, ["mod_short"], "signoff sim")
+    assert misses == 0
+    assert "| mod_short | whole modulator: \\|density - 0.625\\| over 64 cycles | at most 1.6 | 0 | % | met on the schematic |" in text
+
+
 def test_missed_row_is_listed_and_fails(tmp_path):
     config, runs = results(tmp_path, {("ff_hot_low", "clkgen"): (MET, 0), ("sf_cold_low", "clkgen"): (MISSED, 1)})
     text, misses = crossings.document(config, runs, ["clkgen"], "signoff sim")
