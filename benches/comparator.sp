@@ -7,7 +7,10 @@
 
 .param period=1953.125n
 
-* No tolerance option, and the 20 ns step limit of the whole-circuit decks.
+* No tolerance option, and the 20 ns step limit and breakpoints of the
+* whole-circuit decks. Without the breakpoints the solver steps past the
+* regeneration at the fast and hot crossings and inverts 1 mV decisions.
+.option itl4=1000
 
 * ------------------------------------------------------------------------------
 * supplies, clock and common mode
@@ -21,6 +24,24 @@ RCLK clk_src clk 50
 VCM  vcm_src 0 0.6
 RCM  vcm_src vcm 10
 CCM  vcm 0 100n
+
+* breakpoints after both clock edges, as in the whole-circuit fixture
+VBD1 bd1 0 pulse(0 1 {100n + 2n} 2n 2n {period/2 - 2n} {period})
+RBD1 bd1 0 1meg
+VBD2 bd2 0 pulse(0 1 {100n + 6n} 2n 2n {period/2 - 2n} {period})
+RBD2 bd2 0 1meg
+VBD3 bd3 0 pulse(0 1 {100n + 10n} 3n 3n {period/2 - 3n} {period})
+RBD3 bd3 0 1meg
+VBD4 bd4 0 pulse(0 1 {100n + 16n} 3n 3n {period/2 - 3n} {period})
+RBD4 bd4 0 1meg
+VBD5 bd5 0 pulse(0 1 {100n + 24n} 4n 4n {period/2 - 4n} {period})
+RBD5 bd5 0 1meg
+VBD6 bd6 0 pulse(0 1 {100n + 32n} 4n 4n {period/2 - 4n} {period})
+RBD6 bd6 0 1meg
+VBD7 bd7 0 pulse(0 1 {100n + 40n} 5n 5n {period/2 - 5n} {period})
+RBD7 bd7 0 1meg
+VBD8 bd8 0 pulse(0 1 {100n + 50n} 6n 6n {period/2 - 6n} {period})
+RBD8 bd8 0 1meg
 
 XCG vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc clkd clkgen
 

@@ -41,9 +41,9 @@ The rows at ff_hot_low are listed below.
 | clkgen | non-overlap gap of both phase edges | at least 10, at most 60 | 21.848 | ns | met on the schematic |
 | clkgen | early phases fall before their phase | at least 4 | 7.75 | ns | met on the schematic |
 | clkgen | PHC rises after PH1E falls and early in the gap | at least 0, at most 10 | 6.4675 | ns | met on the schematic |
-| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 1955.4 | ns | missed on the schematic |
+| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 2.46 | ns | met on the schematic |
 | comparator | wrong decisions at +1 mV and -1 mV | at most 0 | 0 |  | met on the schematic |
-| comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 | 7 |  | missed on the schematic |
+| comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 | 6 |  | met on the schematic |
 | ota1 | first OTA DC gain | at least 60 | 68.528 | dB | met on the schematic |
 | ota1 | first OTA differential loop phase margin, integrating-phase feedback configuration | at least 60 | 74.123 | deg | met on the schematic |
 | ota1 | first OTA common-mode loop (SC CMFB) phase margin, integrating phase | at least 45 | 75.406 | deg | met on the schematic |
@@ -81,9 +81,9 @@ The rows at ss_hot_high are listed below.
 | clkgen | non-overlap gap of both phase edges | at least 10, at most 60 | 25.911 | ns | met on the schematic |
 | clkgen | early phases fall before their phase | at least 4 | 10.128 | ns | met on the schematic |
 | clkgen | PHC rises after PH1E falls and early in the gap | at least 0, at most 10 | 6.4281 | ns | met on the schematic |
-| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 |  | ns | not measured |
-| comparator | wrong decisions at +1 mV and -1 mV | at most 0 |  |  | not measured |
-| comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 |  |  | not measured |
+| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 5.37 | ns | met on the schematic |
+| comparator | wrong decisions at +1 mV and -1 mV | at most 0 | 0 |  | met on the schematic |
+| comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 | 6 |  | met on the schematic |
 | ota1 | first OTA DC gain | at least 60 | 72.47 | dB | met on the schematic |
 | ota1 | first OTA differential loop phase margin, integrating-phase feedback configuration | at least 60 | 74.741 | deg | met on the schematic |
 | ota1 | first OTA common-mode loop (SC CMFB) phase margin, integrating phase | at least 45 | 76.893 | deg | met on the schematic |
@@ -121,7 +121,7 @@ The rows at sf_cold_low are listed below.
 | clkgen | non-overlap gap of both phase edges | at least 10, at most 60 | 20.153 | ns | met on the schematic |
 | clkgen | early phases fall before their phase | at least 4 | 7.5527 | ns | met on the schematic |
 | clkgen | PHC rises after PH1E falls and early in the gap | at least 0, at most 10 | 4.7266 | ns | met on the schematic |
-| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 6.13 | ns | met on the schematic |
+| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 6.712 | ns | met on the schematic |
 | comparator | wrong decisions at +1 mV and -1 mV | at most 0 | 0 |  | met on the schematic |
 | comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 | 6 |  | met on the schematic |
 | ota1 | first OTA DC gain | at least 60 | 77.922 | dB | met on the schematic |
@@ -161,7 +161,7 @@ The rows at fs_cold_low are listed below.
 | clkgen | non-overlap gap of both phase edges | at least 10, at most 60 | 20.123 | ns | met on the schematic |
 | clkgen | early phases fall before their phase | at least 4 | 7.0672 | ns | met on the schematic |
 | clkgen | PHC rises after PH1E falls and early in the gap | at least 0, at most 10 | 5.74 | ns | met on the schematic |
-| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 4.37 | ns | met on the schematic |
+| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 4.06 | ns | met on the schematic |
 | comparator | wrong decisions at +1 mV and -1 mV | at most 0 | 0 |  | met on the schematic |
 | comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 | 6 |  | met on the schematic |
 | ota1 | first OTA DC gain | at least 60 | 78.85 | dB | met on the schematic |
@@ -201,9 +201,9 @@ The rows at ss_fastrc_cold are listed below.
 | clkgen | non-overlap gap of both phase edges | at least 10, at most 60 | 24.468 | ns | met on the schematic |
 | clkgen | early phases fall before their phase | at least 4 | 8.7781 | ns | met on the schematic |
 | clkgen | PHC rises after PH1E falls and early in the gap | at least 0, at most 10 | 5.4233 | ns | met on the schematic |
-| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 |  | ns | not measured |
-| comparator | wrong decisions at +1 mV and -1 mV | at most 0 |  |  | not measured |
-| comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 |  |  | not measured |
+| comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 9.91 | ns | met on the schematic |
+| comparator | wrong decisions at +1 mV and -1 mV | at most 0 | 0 |  | met on the schematic |
+| comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 | 6 |  | met on the schematic |
 | ota1 | first OTA DC gain | at least 60 | 77.042 | dB | met on the schematic |
 | ota1 | first OTA differential loop phase margin, integrating-phase feedback configuration | at least 60 | 75.826 | deg | met on the schematic |
 | ota1 | first OTA common-mode loop (SC CMFB) phase margin, integrating phase | at least 45 | 74.335 | deg | met on the schematic |
@@ -242,7 +242,7 @@ The rows at ff_slowrc_hot are listed below.
 | clkgen | early phases fall before their phase | at least 4 | 7.4779 | ns | met on the schematic |
 | clkgen | PHC rises after PH1E falls and early in the gap | at least 0, at most 10 | 5.6881 | ns | met on the schematic |
 | comparator | comparator decision for 1 mV, before the summer reset in phase 2 | at most 20 | 2.69 | ns | met on the schematic |
-| comparator | wrong decisions at +1 mV and -1 mV | at most 0 | 7 |  | missed on the schematic |
+| comparator | wrong decisions at +1 mV and -1 mV | at most 0 | 0 |  | met on the schematic |
 | comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | at least 6, at most 6 | 6 |  | met on the schematic |
 | ota1 | first OTA DC gain | at least 60 | 73.001 | dB | met on the schematic |
 | ota1 | first OTA differential loop phase margin, integrating-phase feedback configuration | at least 60 | 74.673 | deg | met on the schematic |
@@ -270,30 +270,4 @@ The rows at ff_slowrc_hot are listed below.
 
 ## 3 Misses
 
-The rows that missed their limit, and the runs that left no table, are listed below.
-
-| Corner | Bench | Row | Status |
-|---|---|---|---|
-| ff_hot_low | comparator | comparator decision for 1 mV, before the summer reset in phase 2 | missed on the schematic |
-| ff_hot_low | comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | missed on the schematic |
-| ss_hot_high | comparator | comparator decision for 1 mV, before the summer reset in phase 2 | not measured |
-| ss_hot_high | comparator | wrong decisions at +1 mV and -1 mV | not measured |
-| ss_hot_high | comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | not measured |
-| ss_fastrc_cold | comparator | comparator decision for 1 mV, before the summer reset in phase 2 | not measured |
-| ss_fastrc_cold | comparator | wrong decisions at +1 mV and -1 mV | not measured |
-| ss_fastrc_cold | comparator | D transitions at alternating +-1 mV; any other count is a flip while holding | not measured |
-| ff_slowrc_hot | comparator | wrong decisions at +1 mV and -1 mV | missed on the schematic |
-
-signoff printed the lines below for those runs.
-
-```
-row comparator_decide, missed on the schematic: 1955.44 ns (at most 20) at ff_hot_low
-row comparator_toggles, missed on the schematic: 7 (at least 6, at most 6) at ff_hot_low
-row comparator_decide, not measured: 1 of 1 runs gave no value: at ss_hot_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.08122e-06, timestep = 2.5e-20: trouble with node "clk", tran simulation(s) aborted and 1 more
-row comparator_wrong, not measured: 1 of 1 runs gave no value: at ss_hot_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.08122e-06, timestep = 2.5e-20: trouble with node "clk", tran simulation(s) aborted and 1 more
-row comparator_toggles, not measured: 1 of 1 runs gave no value: at ss_hot_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.08122e-06, timestep = 2.5e-20: trouble with node "clk", tran simulation(s) aborted and 1 more
-row comparator_decide, not measured: 1 of 1 runs gave no value: at ss_fastrc_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.03631e-06, timestep = 2.5e-20: trouble with node "xcg.r1", tran simulation(s) aborted and 1 more
-row comparator_wrong, not measured: 1 of 1 runs gave no value: at ss_fastrc_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.03631e-06, timestep = 2.5e-20: trouble with node "xcg.r1", tran simulation(s) aborted and 1 more
-row comparator_toggles, not measured: 1 of 1 runs gave no value: at ss_fastrc_cold, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.03631e-06, timestep = 2.5e-20: trouble with node "xcg.r1", tran simulation(s) aborted and 1 more
-row comparator_wrong, missed on the schematic: 7 (at most 0) at ff_slowrc_hot
-```
+Every row was met at every crossing.

@@ -39,6 +39,8 @@ Each entry is a failure met while the transistor-level modulator was built and i
    | H | F with the CMC devices at 24/8 µm | 10.41 to 11.28 µV, every row met |
 
 10. With the CMC devices at the sinks' 16 µm length, trim_vcmi reached 423 mV at ss_cold and trim_vcmi_shift 5.2 mV at ff_hot. About 1540 µm² of gate on CMC, against the 250 fF CMFB capacitors, weakens the switched-capacitor CMFB. XM12 and XM13 are now 24/8 µm (the same ratio to the IB diode), which gives 399.9 to 402.3 mV and a shift of at most 0.78 mV.
+11. With mismatch, every TSIGN = 0 weight came out a few percent high and every TSIGN = 1 weight as much low, in proportion to the front-end offset (sample 13 on the first-cut ota1: 0.67 steps on bit 5, bench trim with 20 samples at tt). The top plate of an active trim unit moves from VCMI to the summing node, so it also carries the OTA's own offset, about 0.71 steps on bit 5 for each mV. The trim stays monotonic, with a kink at code 32. The resized ota1 cut the offset sigma from 0.39 to 0.08 mV (0.15 mV at ss_cold, bench offset), and the worst weight error over 20 samples fell to 0.124.
+12. After reset the OTA input common mode settles slowly (406.9 mV at cycle 11 and 399.7 mV at cycle 33 at ss_cold on the first-cut ota1), and a shortened trim order put 4.6 mV of that settling into trim_vcmi_shift. Code 0 is now the last state, and both common-mode readings are taken after cycle 33. The trim states start at cycle 5 with reltol 1e-4, which moves the figures by less than 1 µV and cuts a run from 160 s to about 105 s.
 
 ### 2.2 ota2, int2_sc and summer
 
@@ -59,6 +61,7 @@ Each entry is a failure met while the transistor-level modulator was built and i
 6. The RC-delayed ramp of the first clock generator crossed a gate threshold inside one 1.5 ns step, and the solver landed the held comparator in its other state. The clock generator is now an open-loop chain of two weak-inverter delay stages, so every internal edge coincides with a phase edge.
 7. A long narrow weak NMOS (0.15/15 µm) in a delay stage stopped the transient at its ramp node. It is 0.15/4 µm with a larger cmim.
 8. Removing the 25 fF from the StrongARM nodes was tried once breakpoints sat at the decision. With the whole circuit's eight breakpoint sources added to the comparator bench, 1 mV decisions stayed right at tt (2.11 ns) and ss_cold (4.34 ns), but all seven came out inverted at ff_hot, and again with tmax 0.5 ns, so the inversion is no step artefact. The capacitors stay, with the reason beside them. The cause of the inversion was not traced.
+9. At the crossings the comparator bench missed at four of six corners (ff_hot_low, ss_hot_high, ss_fastrc_cold and ff_slowrc_hot, doc/crossings.md): decisions inverted or lost, and two runs stopped with a timestep error. Its 20 ns step limit without breakpoints let the solver step past the regeneration, while the whole circuit counted exactly 0.625 at all six. The bench now carries the whole circuit's eight breakpoint sources and itl4 = 1000, and every row is met at the three sign-off corners and the four crossings (2.40 to 11.65 ns, no wrong decision).
 
 ## 3 CPU time of the whole-circuit benches
 
