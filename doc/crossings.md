@@ -64,7 +64,7 @@ The rows at ff_hot_low are listed below.
 | trim | largest error of a single bit's weight against its binary value, both signs, in steps | at most 0.25 | 0.052895 |  | met on the schematic |
 | trim | shift of the first OTA's input common mode from code 32 to code 0 | at most 5 | 0.0631 | mV | met on the schematic |
 | trim | first OTA input common mode with the trim array connected | at least 380, at most 420 | 400.76 | mV | met on the schematic |
-| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 8.8012 | uVrms | met on the schematic |
+| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 11.155 | uVrms | met on the schematic |
 | offset | offset bench reading of a known 4 mV input applied after CAL | at least 3.8, at most 4.2 | 4.0072 | mV | met on the schematic |
 | mod_short | whole modulator: \|ones-density - 0.625\| at +1/4 full scale DC over 64 cycles, one count at most | at most 1.6 | 0 | % | met on the schematic |
 
@@ -104,7 +104,7 @@ The rows at ss_hot_high are listed below.
 | trim | largest error of a single bit's weight against its binary value, both signs, in steps | at most 0.25 | 0.025438 |  | met on the schematic |
 | trim | shift of the first OTA's input common mode from code 32 to code 0 | at most 5 | 0.0152 | mV | met on the schematic |
 | trim | first OTA input common mode with the trim array connected | at least 380, at most 420 | 400.74 | mV | met on the schematic |
-| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 8.4376 | uVrms | met on the schematic |
+| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 10.438 | uVrms | met on the schematic |
 | offset | offset bench reading of a known 4 mV input applied after CAL | at least 3.8, at most 4.2 | 3.9996 | mV | met on the schematic |
 | mod_short | whole modulator: \|ones-density - 0.625\| at +1/4 full scale DC over 64 cycles, one count at most | at most 1.6 | 0 | % | met on the schematic |
 
@@ -144,7 +144,7 @@ The rows at sf_cold_low are listed below.
 | trim | largest error of a single bit's weight against its binary value, both signs, in steps | at most 0.25 | 0.025463 |  | met on the schematic |
 | trim | shift of the first OTA's input common mode from code 32 to code 0 | at most 5 | 0.0223 | mV | met on the schematic |
 | trim | first OTA input common mode with the trim array connected | at least 380, at most 420 | 400.52 | mV | met on the schematic |
-| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 8.5743 | uVrms | met on the schematic |
+| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 10.639 | uVrms | met on the schematic |
 | offset | offset bench reading of a known 4 mV input applied after CAL | at least 3.8, at most 4.2 | 3.9969 | mV | met on the schematic |
 | mod_short | whole modulator: \|ones-density - 0.625\| at +1/4 full scale DC over 64 cycles, one count at most | at most 1.6 | 0 | % | met on the schematic |
 
@@ -184,7 +184,7 @@ The rows at fs_cold_low are listed below.
 | trim | largest error of a single bit's weight against its binary value, both signs, in steps | at most 0.25 | 0.014245 |  | met on the schematic |
 | trim | shift of the first OTA's input common mode from code 32 to code 0 | at most 5 | 0.0266 | mV | met on the schematic |
 | trim | first OTA input common mode with the trim array connected | at least 380, at most 420 | 400.57 | mV | met on the schematic |
-| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 8.6369 | uVrms | met on the schematic |
+| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 10.805 | uVrms | met on the schematic |
 | offset | offset bench reading of a known 4 mV input applied after CAL | at least 3.8, at most 4.2 | 3.9987 | mV | met on the schematic |
 | mod_short | whole modulator: \|ones-density - 0.625\| at +1/4 full scale DC over 64 cycles, one count at most | at most 1.6 | 0 | % | met on the schematic |
 
@@ -224,7 +224,7 @@ The rows at ss_fastrc_cold are listed below.
 | trim | largest error of a single bit's weight against its binary value, both signs, in steps | at most 0.25 | 0.02183 |  | met on the schematic |
 | trim | shift of the first OTA's input common mode from code 32 to code 0 | at most 5 | 0.2679 | mV | met on the schematic |
 | trim | first OTA input common mode with the trim array connected | at least 380, at most 420 | 399.21 | mV | met on the schematic |
-| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 8.9463 | uVrms | met on the schematic |
+| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 11.291 | uVrms | met on the schematic |
 | offset | offset bench reading of a known 4 mV input applied after CAL | at least 3.8, at most 4.2 | 4 | mV | met on the schematic |
 | mod_short | whole modulator: \|ones-density - 0.625\| at +1/4 full scale DC over 64 cycles, one count at most | at most 1.6 | 0 | % | met on the schematic |
 
@@ -264,7 +264,7 @@ The rows at ff_slowrc_hot are listed below.
 | trim | largest error of a single bit's weight against its binary value, both signs, in steps | at most 0.25 | 0.039394 |  | met on the schematic |
 | trim | shift of the first OTA's input common mode from code 32 to code 0 | at most 5 | 0.0507 | mV | met on the schematic |
 | trim | first OTA input common mode with the trim array connected | at least 380, at most 420 | 401.34 | mV | met on the schematic |
-| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 8.2835 | uVrms | met on the schematic |
+| noise | input-referred in-band noise, 1 Hz to 2 kHz, estimated from .noise plus kT/C | at most 12 | 10.274 | uVrms | met on the schematic |
 | offset | offset bench reading of a known 4 mV input applied after CAL | at least 3.8, at most 4.2 | 3.9987 | mV | met on the schematic |
 | mod_short | whole modulator: \|ones-density - 0.625\| at +1/4 full scale DC over 64 cycles, one count at most | at most 1.6 | 0 | % | met on the schematic |
 

@@ -100,3 +100,7 @@ ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's 
 6. The resized ota1 first came out at 109,600 µm² in very long rows. The rows are now kept near the length of the input pair rows, which gives 45,354 µm².
 7. Magic exits with status 0 even when the Tcl script fails, so a broken script shows only as a missing or stale GDS. The layout tests and signoff's DRC and LVS then fail on it.
 8. The long parallel metal3 tracks in the capacitor channels add 80 fF from SUMP to OUTP, 34 fF from OUTP to SUMN and 45 fF from TOPP to BOTP (the same on the N side). This moves the integrator gain by about 1.6 % and lowers the extracted unity-gain frequency of the ota1 bench from 7.54 to 6.29 MHz at tt. Every row still holds on the extracted cells, so the track pitch was left as drawn.
+
+## 5 Crossings
+
+`make crossings` ran every block bench and a 96-cycle whole-circuit run once at the six crossings of the ranges, and doc/crossings.md holds the result of each run. The block benches and the whole-circuit runs used the resized ota1 with the schematic int1_sc. The comparator and noise benches were run again at all six crossings after the comparator bench gained its breakpoints and the noise bench its corrected estimate, the noise runs on the extracted ota1 and int1_sc (worst 11.29 µV at ss_fastrc_cold, full trim). Every row was then met at every crossing. The first comparator runs missed at four crossings, as item 9 of section 2.3 records.
