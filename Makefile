@@ -10,7 +10,7 @@ MAIN    := signoff/modulator.toml
 B       ?=
 C       ?= tt
 
-.PHONY: all deps layout plot demo handover test pytest signoff bench crossings clean
+.PHONY: all deps layout extract plot demo handover test pytest signoff bench crossings clean
 
 all: test
 
@@ -24,6 +24,12 @@ deps:
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/ota1.gds
+
+# Magic extracts every finger as a device, and parallel fingers are joined
+# before simulation.
+extract: layout
+	signoff extract signoff/int1.toml ota1
+	$(PYTHON) -m jerkfree.merge build/extracted/ota1.spice build/extracted/ota1.merged.spice
 
 plot: layout
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py build/layout doc/int1_layout.png
@@ -65,7 +71,7 @@ handover: deps
 # measurement tests, then sign-off of every configuration
 # ------------------------------------------------------------------------------
 
-test: deps layout pytest signoff
+test: deps extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
