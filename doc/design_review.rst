@@ -87,8 +87,8 @@ is listed as pending, and the part stands in ``signoff/pending``.
        and the 64 cycles before READY were missing from its length.
      - The hand-over deck drives the logic's sequence, shortened, and
        counts every phase. The search is judged on the model.
-     - Bench ``handover``: 16 cycles of RSTI, 64 of CAL with a shortened
-       search, 64 after release and 512 measured, 656 in all (row
+     - Bench ``handover``: 8 cycles of RSTI, 32 of CAL with a shortened
+       search, 64 after release and 512 measured, 616 in all (row
        ``handover``, at tt in CI). The search on the model and the run with
        the logic in the loop are pending.
    * - R8
@@ -100,9 +100,9 @@ is listed as pending, and the part stands in ``signoff/pending``.
      - The cost a cycle, first tried with a 32-cycle run at ss_cold, and the
        CPU time of each whole-circuit run are recorded in the design notes,
        and the whole-circuit benches print ``cpu_s_per_cycle``. The budget
-       is missed (1.96 s a cycle at tt on a quiet machine, about 2.5 s with
-       the other whole-circuit runs beside it) and stands in the pending
-       list.
+       is missed (1.96 s a cycle at tt on a quiet machine, 2.55 to 2.93 s
+       in the last CI run, which took 34 minutes) and stands in the
+       pending list.
    * - R9
      - minor
      - The quantization term was underestimated, so the SNDR estimate fell

@@ -38,6 +38,56 @@ def with_pending(table, keys, row_names):
     return marked, names
 
 
+def deck_text(path, seen=None):
+    """A deck with every file that it includes, for finding the cells that it uses."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return ""
+    seen.add(path)
+    text = path.read_text()
+    for name in re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)", text):
+        included = path.parent / name
+        if included.is_file():
+            text += "\n" + deck_text(included, seen)
+    return text
+
+
+def netlists(config, root="."):
+    """For each bench, the drawn cells that it simulates from their extraction.
+
+    A command bench names its cells in `cell`; a deck uses a cell when the deck
+    or a file that it includes instantiates it by name.
+    """
+    drawn = [entry["name"] for entry in config.get("cell", []) if entry.get("layout")]
+    used = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            text = deck_text(Path(root) / bench["deck"])
+            words = set(re.findall(r"(?im)^\s*x\S*\s[^\n]*?(\w+)\s*$", re.sub(r"\n\+", " ", re.sub(r"\s\$.*", "", text))))
+            used[bench["name"]] = [cell for cell in drawn if cell in {word.lower() for word in words}]
+        else:
+            cells = bench.get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+            used[bench["name"]] = [cell for cell in drawn if cell in cells]
+    return used
+
+
+def with_netlists(rows, figures, used):
+    """Add the netlist column: the drawn cells that a row's bench took from their extraction."""
+    named = [rows[0] + " Netlist |", rows[1] + "---|"]
+    for row, figure in zip(rows[2:], figures):
+        bench = figure.split(".")[0]
+        if bench not in used:
+            words = ""
+        elif used[bench]:
+            words = " and ".join(used[bench]) + " extracted"
+        else:
+            words = "schematic"
+        named.append(row + f" {words} |")
+    return named
+
+
 def insert(document, block):
     text = Path(document).read_text()
     pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
@@ -52,9 +102,12 @@ def main(argv):
         return 2
     config, table, pending, run, documents = argv[0], Path(argv[1]), Path(argv[2]), argv[3], argv[4:]
     try:
-        row_names = [entry["name"] for entry in load(config).get("spec", [])]
+        settings = load(config)
+        row_names = [entry["name"] for entry in settings.get("spec", [])]
+        figures = [entry.get("figure", "") for entry in settings.get("spec", [])]
         rows, _ = with_pending(table.read_text(), pending_keys(pending), row_names)
-        block = "\n".join([BEGIN, "", f"The table is signoff's own, from {run}. Every figure comes from the schematic netlists; nothing is extracted yet. Rows whose item stands in signoff/pending are marked.", "", *rows, "", END])
+        rows = with_netlists(rows, figures, netlists(settings))
+        block = "\n".join([BEGIN, "", f"The table is signoff's own, from {run}. The netlist column names the drawn cells that a row's bench simulated from their extracted layouts; every other cell was simulated from its schematic, which signoff's status words refer to. Rows whose item stands in signoff/pending are marked.", "", *rows, "", END])
         for document in documents:
             insert(document, block)
     except (OSError, ValueError) as error:

@@ -57,3 +57,34 @@ def test_missing_table_fails(tmp_path):
     config = tmp_path / "c.toml"
     config.write_text('[[spec]]\nname = "sndr"\n')
     assert tables.main([str(config), str(tmp_path / "none.md"), str(tmp_path / "pending"), "run", str(tmp_path / "doc.md")]) == 1
+
+
+# netlist column
+
+def test_drawn_cells_found_through_includes(tmp_path):
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "circuit" / "int1.spice").write_text(".subckt int1 A B\nXOTA A B ota1\nXSC A B\n+ int1_sc\n.ends int1\n")
+    (tmp_path / "benches" / "gain.sp").write_text("* gain\n.include ../circuit/int1.spice\nX1 a b int1\n")
+    (tmp_path / "benches" / "bias.sp").write_text("* bias\nX1 a b bias $ not ota1\n")
+    config = {"cell": [{"name": "ota1", "layout": "ota1.gds"}, {"name": "int1_sc", "layout": "int1_sc.gds"}, {"name": "trim"}],
+              "bench": [{"name": "gain", "deck": "benches/gain.sp"}, {"name": "bias", "deck": "benches/bias.sp"},
+                        {"name": "whole", "command": "run", "cell": ["ota1", "trim"]}]}
+    used = tables.netlists(config, tmp_path)
+    assert used == {"gain": ["ota1", "int1_sc"], "bias": [], "whole": ["ota1"]}
+
+
+def test_netlist_column_follows_the_figure_bench():
+    rows, _ = tables.with_pending(TABLE, [], ["sndr", "ota1_gain"])
+    named = tables.with_netlists(rows, ["model.sndr_db", "ota1.dc_gain_db"], {"ota1": ["ota1", "int1_sc"]})
+    assert named[0].endswith("| Pending | Netlist |")
+    assert named[2].endswith(" |  |")
+    assert named[3].endswith("| ota1 and int1_sc extracted |")
+    plain = tables.with_netlists(rows, ["model.sndr_db", "ota1.dc_gain_db"], {"ota1": []})
+    assert plain[3].endswith("| schematic |")
+
+
+def test_missing_deck_fails(tmp_path):
+    config = {"cell": [{"name": "ota1", "layout": "ota1.gds"}], "bench": [{"name": "gain", "deck": "benches/none.sp"}]}
+    with pytest.raises(OSError):
+        tables.netlists(config, tmp_path)

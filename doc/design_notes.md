@@ -88,6 +88,8 @@ So the budget of 1.6 s a cycle is missed. A 544-cycle run takes about 18 minutes
 
 The trim bench runs with tmax 5 ns in place of 2 ns, because the planted fault reruns it at every corner after all other benches. At tt its figures moved by less than 0.001 step (weight error 0.0208 against 0.0205) and it took 190 s in place of 244 s.
 
+The hand-over deck now holds 8 cycles of RSTI and search steps of 4 cycles (616 cycles in all), and mod_dc starts counting after 16 cycles (528 in all), which saves 40 and 16 cycles. One hand-over run at tt outside CI, with other runs on the machine, took 2.84 s a cycle and 29 minutes. In the last clean-clone CI run, with ota1 and int1_sc extracted, a cycle cost 2.55 to 2.93 s. mod_dc took 23 to 26 minutes of CPU, the hand-over run 28, and the whole CI run 34 minutes, so the CPU budget and the 30 minutes that CI aims at are still missed. The run printed 192 minutes of user time over 8 cores, and the block benches (among them 60 offset and 10 trim samples) had finished after 17 minutes, so the whole-circuit runs set the length of CI.
+
 ## 4 Drawn core
 
 ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's generators. Every row of devices has a channel of metal3 tracks above it for the gates and one below it for sources, drains and bulk ties. Metal2 stubs drop from each terminal to its net's track, and metal4 spines on the left join the tracks of one net. The capacitors reach their tracks through metal5 tabs. Cs1 is four and Ci1 eight units of 0.625 pF a side, in a P/N checkerboard whose four groups share the array's centre, inside a ring of 20 dummies. The input pair is split into quarters (A B B A over B A A B).
@@ -100,6 +102,7 @@ ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's 
 6. The resized ota1 first came out at 109,600 µm² in very long rows. The rows are now kept near the length of the input pair rows, which gives 45,354 µm².
 7. Magic exits with status 0 even when the Tcl script fails, so a broken script shows only as a missing or stale GDS. The layout tests and signoff's DRC and LVS then fail on it.
 8. The long parallel metal3 tracks in the capacitor channels add 80 fF from SUMP to OUTP, 34 fF from OUTP to SUMN and 45 fF from TOPP to BOTP (the same on the N side). This moves the integrator gain by about 1.6 % and lowers the extracted unity-gain frequency of the ota1 bench from 7.54 to 6.29 MHz at tt. Every row still holds on the extracted cells, so the track pitch was left as drawn.
+9. Magic extracts every finger of ota1 as a device of its own, 443 MOS in place of 21. The first mod_dc runs on that netlist, at ss_cold and ff_hot, had not finished after 32 minutes (the ff_hot run had also stopped once, at cycle 46) and were ended, since the MOS count more than doubles the cost of a cycle. `make extract` now has signoff extract ota1 and joins the fingers that share all four nets and their length into one device of the summed width, areas and perimeters with ng set to the number of fingers (python3 -m jerkfree.merge, with tests). The joined netlist gives the schematic's sizes and junctions exactly, and signoff checks it against the schematic and Magic's capacitance as the project's own extraction. signoff/int1.toml still simulates Magic's own netlist.
 
 ## 5 Crossings
 
