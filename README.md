@@ -79,7 +79,7 @@ The table is signoff's own, from the clean-clone run of `make test` on the circu
 
 <!-- results end -->
 
-The whole-circuit rows ran in the same CI run, each deck in one analysis with ota1 and int1_sc extracted and one thread a run, side by side with the other benches on 8 cores. The table below gives their figures with the stops met on the way and the CPU time that ngspice reported over every attempt. At tt mod_dc ended early four times (cycles 250, 261, 261 and 500) and handover once (cycle 577), and each went on from the last mid-phase-2 state with a smaller tmax for 16 cycles, as the design notes describe. The whole CI run took 34 minutes (29 for the rows of modulator.toml, 2.4 for its planted fault, 3.5 for int1.toml with its fault, the rest for the layout, extraction and pytest), over the 30 that CI aims at, and the CPU budget of 1.6 s a cycle stays in signoff/pending (design notes, section 3).
+The whole-circuit rows ran in the same CI run, each deck in one analysis with ota1 and int1_sc extracted and one thread a run, side by side with the other benches on 8 cores. The table below gives their figures with the stops met on the way and the CPU time that ngspice reported over every attempt. At tt mod_dc ended early four times (cycles 250, 261, 261 and 500) and handover once (cycle 577), and each went on from the last mid-phase-2 state with a smaller tmax for 16 cycles, as the design notes describe. The whole CI run took 34 minutes (29 for the rows of modulator.toml, 2.4 for its planted fault, 3.5 for int1.toml with its fault, the rest for the layout, extraction and pytest), and a second clean-clone run on the final commit gave the same rows in 33 minutes (2.57 to 2.86 s a cycle). Both are over the 30 minutes that CI aims at, and the CPU budget of 1.6 s a cycle stays in signoff/pending (design notes, section 3).
 
 | row | figure | limit | corner | bench | stops | CPU s | s a cycle |
 |---|---|---|---|---|---|---|---|
@@ -89,6 +89,8 @@ The whole-circuit rows ran in the same CI run, each deck in one analysis with ot
 | handover | 0.000 % (density 0.375000; 0.500000 in the last 8 cycles of CAL) | at most 1 % | tt | handover, 616 cycles | 1 | 1674 | 2.72 |
 | supply | 127.6 µA | at most 250 µA | tt | supply, 80 cycles | 0 | 204 | 2.55 |
 
+
+The drawn cells have a configuration of their own, signoff/int1.toml, which ended SIGNOFF PASS in the same CI run. ota1 and int1_sc have no violation in the PDK's KLayout deck and match their schematics in LVS, the first OTA's DC gain on Magic's extraction is 70.6 dB at worst (ff_hot, at least 60), and the planted layout fault (one Cs1 unit wired to the other side's summing node) was caught by LVS. The planted trim-polarity fault of modulator.toml was caught as well.
 
 ## 3 Getting started
 

@@ -125,7 +125,7 @@ The table is signoff's own, from the clean-clone run of `make test` on the circu
 
 <!-- results end -->
 
-The whole-circuit rows ran in the same CI run, each deck in one analysis with ota1 and int1_sc extracted and one thread a run, side by side with the other benches on 8 cores. The table below gives their figures with the stops met on the way and the CPU time that ngspice reported over every attempt. At tt mod_dc ended early four times (cycles 250, 261, 261 and 500) and handover once (cycle 577), and each went on from the last mid-phase-2 state with a smaller tmax for 16 cycles, as the design notes describe. The whole CI run took 34 minutes (29 for the rows of modulator.toml, 2.4 for its planted fault, 3.5 for int1.toml with its fault, the rest for the layout, extraction and pytest), over the 30 that CI aims at, and the CPU budget of 1.6 s a cycle stays in signoff/pending (design notes, section 3).
+The whole-circuit rows ran in the same CI run, each deck in one analysis with ota1 and int1_sc extracted and one thread a run, side by side with the other benches on 8 cores. The table below gives their figures with the stops met on the way and the CPU time that ngspice reported over every attempt. At tt mod_dc ended early four times (cycles 250, 261, 261 and 500) and handover once (cycle 577), and each went on from the last mid-phase-2 state with a smaller tmax for 16 cycles, as the design notes describe. The whole CI run took 34 minutes (29 for the rows of modulator.toml, 2.4 for its planted fault, 3.5 for int1.toml with its fault, the rest for the layout, extraction and pytest), and a second clean-clone run on the final commit gave the same rows in 33 minutes (2.57 to 2.86 s a cycle). Both are over the 30 minutes that CI aims at, and the CPU budget of 1.6 s a cycle stays in signoff/pending (design notes, section 3).
 
 | row | figure | limit | corner | bench | stops | CPU s | s a cycle |
 |---|---|---|---|---|---|---|---|
