@@ -47,7 +47,7 @@ Each active trim unit has its top plate at VCMI in phase 1 and on the summing no
 
 ## 4 Blocks
 
-Each leaf is one hand-written subcircuit in circuit/. The table gives the main choice of each block; the sizes and their reasons are beside the devices.
+Each leaf is one hand-written subcircuit in circuit/. The table gives the main choice of each block; the sizes and their reasons are beside the devices. The ota1 current is the figure idd_ua of bench ota1 at tt in the CI run of section 5 (extracted).
 
 | block | MOS | design |
 |---|---|---|
@@ -144,7 +144,7 @@ The front-end offset before calibration is measured on int1 with the trim array 
 | ss_cold | −0.440 | +0.794 | −0.027 | 0.266 |
 | ff_hot | −0.209 | +0.254 | +0.037 | 0.130 |
 
-The trim bench runs on 10 mismatch samples at tt as well. Its step stayed within 0.4924 to 0.4930 mV and its worst bit weight error was 0.190 step (sample 5), against 0.25.
+The trim bench runs on 10 mismatch samples at tt as well (same CI run, extracted). Its step stayed within 0.4924 to 0.4930 mV and its worst bit weight error was 0.190 step (sample 5), against 0.25.
 
 ## 6 Curves
 
@@ -163,6 +163,6 @@ The first integrator's cells ota1 and int1_sc are drawn by one Magic script (lay
 | fold sinks XM10 and XM11 | halved and crossed, A B over B A |
 | mirror and cascode pairs | side by side in the same orientation |
 
-signoff/int1.toml signs off the two cells on their own. Both have no violation in the PDK's KLayout deck and match their schematics in LVS, and the first OTA's DC gain is judged on Magic's extraction at every corner. The figure below shows ota1 (left, 45,354 µm²) and int1_sc (right, 59,480 µm²), plotted by layout/plot.py.
+signoff/int1.toml signs off the two cells on their own. Both have no violation in the PDK's KLayout deck and match their schematics in LVS, and the first OTA's DC gain is judged on Magic's extraction at every corner. The figure below shows ota1 (left, 45,354 µm²) and int1_sc (right, 59,480 µm²), with the areas from signoff's LVS of the CI run of section 5, plotted by layout/plot.py.
 
 ![drawn ota1 and int1_sc](int1_layout.png)
