@@ -1,0 +1,362 @@
+# ------------------------------------------------------------------------------
+# model.py    behavioural model of the CIFF modulator loop
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+from scipy.signal import windows
+
+from jerkfree import calibration
+
+SAMPLE_RATE = 512e3
+OSR         = 128
+BAND_HZ     = SAMPLE_RATE / (2 * OSR)
+FLICKER_HZ  = 1.0
+NOISE_BLOCK = 1 << 16
+SEED        = 1
+
+# Blackman-Harris main lobe, in bins either side of a tone
+LOBE = 4
+
+
+class ModelError(Exception):
+    """A parameter or an input that the model cannot use."""
+
+
+# ------------------------------------------------------------------------------
+# parameters
+# ------------------------------------------------------------------------------
+
+# name: (unit, meaning)
+PARAMETERS = {
+    "a1":                       ("",     "first integrator coefficient, charge over Ci1 per volt at the input"),
+    "cs1_pf":                   ("pF",   "Cs1, one side"),
+    "ci1_pf":                   ("pF",   "Ci1, one side"),
+    "cp1_pf":                   ("pF",   "other capacitance on the first summing node, one side"),
+    "trim_units_pf":            ("pF",   "trim capacitor of each TMAG bit, one side"),
+    "cs2_pf":                   ("pF",   "Cs2, one side"),
+    "ci2_pf":                   ("pF",   "Ci2, one side"),
+    "cp2_pf":                   ("pF",   "other capacitance on the second summing node, one side"),
+    "summer_u_pf":              ("pF",   "summer capacitor of u"),
+    "summer_x1_pf":             ("pF",   "summer capacitor of x1"),
+    "summer_x2_pf":             ("pF",   "summer capacitor of x2"),
+    "summer_total_pf":          ("pF",   "every capacitance on the summer top plate"),
+    "ota1_gain_db":             ("dB",   "first OTA DC gain"),
+    "ota1_crossover_mhz":       ("MHz",  "first loop crossover in phase 2 at code 32"),
+    "ota1_slew_v_per_us":       ("V/us", "first integrator output slew rate, differential"),
+    "ota2_gain_db":             ("dB",   "second OTA DC gain"),
+    "ota2_crossover_mhz":       ("MHz",  "second loop crossover in phase 2"),
+    "integrate_ns":             ("ns",   "integrating window of phase 2"),
+    "reference_v":              ("V",    "DAC level, VREFP - VREFN"),
+    "comparator_offset_mv":     ("mV",   "comparator threshold at its own input"),
+    "comparator_hysteresis_mv": ("mV",   "comparator threshold rising minus falling"),
+    "offset_mv":                ("mV",   "input that cancels the front-end offset"),
+    "trim_weights_mv":          ("mV",   "trim of each TMAG bit at the input, p and n signs"),
+    "noise_white_uvrms":        ("uV",   "white input noise in band"),
+    "noise_flicker_uvrms":      ("uV",   "flicker input noise from 1 Hz to the band edge"),
+}
+
+POSITIVE = {"cs1_pf", "ci1_pf", "cs2_pf", "ci2_pf", "summer_u_pf", "summer_x1_pf", "summer_x2_pf",
+            "summer_total_pf", "ota1_gain_db", "ota1_crossover_mhz", "ota1_slew_v_per_us",
+            "ota2_gain_db", "ota2_crossover_mhz", "integrate_ns", "reference_v", "a1"}
+NOT_NEGATIVE = {"cp1_pf", "cp2_pf", "comparator_hysteresis_mv", "noise_white_uvrms", "noise_flicker_uvrms"}
+
+
+def ideal_parameters():
+    """Every parameter of the loop of the plan, with no error."""
+    binary = [0.5 * 2 ** bit for bit in range(calibration.BITS)]
+    return {
+        "a1": 0.5,
+        "cs1_pf": 2.5,
+        "ci1_pf": 5.0,
+        "cp1_pf": 0.0,
+        "trim_units_pf": [0.0278 * 2 ** bit for bit in range(calibration.BITS)],
+        "cs2_pf": 0.25,
+        "ci2_pf": 0.5,
+        "cp2_pf": 0.0,
+        "summer_u_pf": 0.06,
+        "summer_x1_pf": 0.24,
+        "summer_x2_pf": 0.24,
+        "summer_total_pf": 0.54,
+        "ota1_gain_db": math.inf,
+        "ota1_crossover_mhz": math.inf,
+        "ota1_slew_v_per_us": math.inf,
+        "ota2_gain_db": math.inf,
+        "ota2_crossover_mhz": math.inf,
+        "integrate_ns": 949.5,
+        "reference_v": 0.5,
+        "comparator_offset_mv": 0.0,
+        "comparator_hysteresis_mv": 0.0,
+        "offset_mv": 0.0,
+        "trim_weights_mv": {"p": binary, "n": [-weight for weight in binary]},
+        "noise_white_uvrms": 0.0,
+        "noise_flicker_uvrms": 0.0,
+    }
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+        raise ModelError(f"parameter {name} is {value!r}, not a number")
+    return float(value)
+
+
+def checked(parameters):
+    """A copy of parameters with every value tested; anything missing, extra or garbled raises."""
+    if not isinstance(parameters, dict):
+        raise ModelError("parameters must be a dict")
+    missing = sorted(set(PARAMETERS) - set(parameters))
+    extra = sorted(set(parameters) - set(PARAMETERS))
+    if missing or extra:
+        raise ModelError(f"parameters missing {missing}, unknown {extra}")
+    result = {}
+    for name, value in parameters.items():
+        if name == "trim_weights_mv":
+            if not isinstance(value, dict) or set(value) != {"p", "n"}:
+                raise ModelError("trim_weights_mv needs exactly 'p' and 'n' lists")
+            result[name] = {sign: [_number(f"{name}.{sign}", weight) for weight in value[sign]] for sign in "pn"}
+            if any(len(result[name][sign]) != calibration.BITS for sign in "pn"):
+                raise ModelError(f"trim_weights_mv needs {calibration.BITS} weights a sign")
+            continue
+        if name == "trim_units_pf":
+            if not isinstance(value, (list, tuple)) or len(value) != calibration.BITS:
+                raise ModelError(f"trim_units_pf needs {calibration.BITS} values")
+            result[name] = [_number(name, unit) for unit in value]
+            if any(unit < 0 for unit in result[name]):
+                raise ModelError("trim_units_pf holds a negative capacitance")
+            continue
+        number = _number(name, value)
+        if name in POSITIVE and not number > 0:
+            raise ModelError(f"parameter {name} = {number} must be positive")
+        if name in NOT_NEGATIVE and number < 0:
+            raise ModelError(f"parameter {name} = {number} must not be negative")
+        if math.isinf(number) and name not in {"ota1_gain_db", "ota1_crossover_mhz", "ota1_slew_v_per_us",
+                                               "ota2_gain_db", "ota2_crossover_mhz"}:
+            raise ModelError(f"parameter {name} is infinite")
+        result[name] = number
+    if result["summer_total_pf"] < result["summer_u_pf"] + result["summer_x1_pf"] + result["summer_x2_pf"]:
+        raise ModelError("summer_total_pf is less than its three capacitors")
+    return result
+
+
+# ------------------------------------------------------------------------------
+# error mechanisms
+# ------------------------------------------------------------------------------
+
+def leaky_integrator(gain_db, sampling, integrating, parasitic):
+    """Pole p and gain g of an SC integrator whose OTA has finite DC gain.
+
+    Charge conservation at the summing node with the OTA input at -vo/A
+    (SIMSIDES User Guide, section 2.3.1, finite OTA DC gain with parasitic
+    input capacitance). Returns (p, g) of x[n+1] = p x[n] + g u[n].
+    """
+    ratio = sampling / integrating
+    if math.isinf(gain_db):
+        return 1.0, ratio
+    gain = 10 ** (gain_db / 20)
+    load = 1 + (1 + parasitic / integrating) / gain
+    total = 1 + (1 + (sampling + parasitic) / integrating) / gain
+    return load / total, ratio / total
+
+
+def settled(step, tau, slew, time):
+    """Part of an output step reached after time, single pole with a slew limit.
+
+    The output slews at its limit while the linear slope would exceed it,
+    then settles exponentially (SIMSIDES User Guide, section 2.3.1,
+    incomplete settling with slew rate).
+    """
+    if tau <= 0:
+        return step
+    size = abs(step)
+    if size <= slew * tau:
+        return step * (1 - math.exp(-time / tau))
+    slewing = size / slew - tau
+    if slewing >= time:
+        return math.copysign(slew * time, step)
+    return step - math.copysign(slew * tau * math.exp(-(time - slewing) / tau), step)
+
+
+def flicker_noise(rng, length, inband_vrms):
+    """1/f noise shaped from seeded white noise.
+
+    Its density K/f integrates to inband_vrms squared from FLICKER_HZ to the
+    band edge. Frequencies below the first bin of the record cannot be made
+    and show as a slow offset, so the record holds less than that integral.
+    """
+    if inband_vrms == 0:
+        return np.zeros(length)
+    density = inband_vrms ** 2 / math.log(BAND_HZ / FLICKER_HZ)
+    spectrum = np.fft.rfft(rng.standard_normal(length))
+    frequency = np.fft.rfftfreq(length, 1 / SAMPLE_RATE)
+    shape = np.zeros_like(frequency)
+    shape[1:] = 1 / np.sqrt(frequency[1:])
+    # unit white noise has a one-sided density of 2/fs
+    return np.fft.irfft(spectrum * shape, length) * math.sqrt(density * SAMPLE_RATE / 2)
+
+
+# ------------------------------------------------------------------------------
+# loop
+# ------------------------------------------------------------------------------
+
+class Modulator:
+    """The loop cycle by cycle. step(u) is one clock period and returns D.
+
+    Controls: cal (1 shorts the first integrator input), rsti (1 holds both
+    integrators at zero) and code (trim code 0 to 63), changed between steps
+    as the logic changes them early in phase 1.
+    """
+
+    def __init__(self, parameters, seed=SEED, noise=True):
+        self.parameters = checked(parameters)
+        self.seed = seed
+        self.noise = noise
+        p = self.parameters
+
+        # coefficients, capacitor ratios and finite gain
+        self.p1, gain1 = leaky_integrator(p["ota1_gain_db"], p["cs1_pf"], p["ci1_pf"], p["cp1_pf"])
+        # a1 is measured on the transistors and holds the gain error already
+        self.g1 = p["a1"]
+        self.p2, self.g2 = leaky_integrator(p["ota2_gain_db"], p["cs2_pf"], p["ci2_pf"], p["cp2_pf"])
+        self.ku = p["summer_u_pf"] / p["summer_total_pf"]
+        self.k1 = p["summer_x1_pf"] / p["summer_total_pf"]
+        self.k2 = p["summer_x2_pf"] / p["summer_total_pf"]
+
+        # settling, the feedback factor following the active trim capacitance
+        self.time = p["integrate_ns"] * 1e-9
+        self.slew1 = p["ota1_slew_v_per_us"] * 1e6
+        self.tau2 = 1 / (2 * math.pi * p["ota2_crossover_mhz"] * 1e6)
+        self.tau1_at = {}
+        self.trim_at = {}
+        base = self.feedback(0.0)
+        for code in range(2 ** calibration.BITS):
+            tsign, tmag = calibration.code_pins(code)
+            active = sum(unit for bit, unit in enumerate(p["trim_units_pf"]) if tmag >> bit & 1)
+            crossover = p["ota1_crossover_mhz"] * 1e6 * self.feedback(active) / base
+            self.tau1_at[code] = 1 / (2 * math.pi * crossover)
+            self.trim_at[code] = calibration.trim_mv(code, p["trim_weights_mv"]) * 1e-3
+
+        # comparator, at its own input
+        self.threshold = p["comparator_offset_mv"] * 1e-3
+        self.hysteresis = p["comparator_hysteresis_mv"] * 1e-3
+        self.frontend = -p["offset_mv"] * 1e-3
+        self.reference = p["reference_v"]
+        self.reset()
+
+    def feedback(self, trim_pf):
+        p = self.parameters
+        return p["ci1_pf"] / (p["ci1_pf"] + p["cs1_pf"] + p["cp1_pf"] + trim_pf)
+
+    def reset(self):
+        """State after power-up: integrators empty, noise restarted from its seed."""
+        self.x1 = 0.0
+        self.x2 = 0.0
+        self.bit = 0
+        self.cal = 0
+        self.rsti = 0
+        self.code = calibration.MID_CODE
+        self.rng = np.random.default_rng(self.seed)
+        self.noise_left = np.zeros(0)
+        self.position = 0
+
+    def next_noise(self):
+        if self.position >= self.noise_left.size:
+            p = self.parameters
+            white = self.rng.standard_normal(NOISE_BLOCK) * p["noise_white_uvrms"] * 1e-6 * math.sqrt(OSR)
+            self.noise_left = white + flicker_noise(self.rng, NOISE_BLOCK, p["noise_flicker_uvrms"] * 1e-6)
+            self.position = 0
+        value = self.noise_left[self.position]
+        self.position += 1
+        return float(value)
+
+    def step(self, u_volts):
+        if not isinstance(u_volts, (int, float)) or not math.isfinite(u_volts):
+            raise ModelError(f"input {u_volts!r} is not a finite number of volts")
+        if self.code not in self.trim_at:
+            raise ModelError(f"trim code {self.code!r} outside 0 to 63")
+
+        # phase 1: summer and comparator
+        y = self.ku * u_volts + self.k1 * self.x1 + self.k2 * self.x2
+        threshold = self.threshold + (self.hysteresis if self.bit == 0 else -self.hysteresis) / 2
+        self.bit = 1 if y > threshold else 0
+        if self.rsti:
+            self.x1 = self.x2 = 0.0
+            return self.bit
+
+        # phase 2: both integrators
+        dac = self.reference if self.bit else -self.reference
+        sampled = (0.0 if self.cal else u_volts) + self.frontend + self.trim_at[self.code]
+        if self.noise:
+            sampled += self.next_noise()
+        step1 = (self.p1 - 1) * self.x1 + self.g1 * (sampled - dac)
+        step2 = (self.p2 - 1) * self.x2 + self.g2 * self.x1
+        self.x1 += settled(step1, self.tau1_at[self.code], self.slew1, self.time)
+        self.x2 += settled(step2, self.tau2, math.inf, self.time)
+        return self.bit
+
+    def run(self, inputs):
+        """Bits, x1 and x2 (after each cycle) for a sequence of inputs in volts."""
+        inputs = np.asarray(inputs, dtype=float)
+        if inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
+            raise ModelError("inputs must be a finite sequence of volts")
+        bits = np.zeros(inputs.size, dtype=np.int8)
+        x1 = np.zeros(inputs.size)
+        x2 = np.zeros(inputs.size)
+        for index, value in enumerate(inputs.tolist()):
+            bits[index] = self.step(value)
+            x1[index], x2[index] = self.x1, self.x2
+        return bits, x1, x2
+
+
+# ------------------------------------------------------------------------------
+# spectrum
+# ------------------------------------------------------------------------------
+
+def coherent_bin(frequency_hz, length):
+    """Odd bin nearest the frequency, so the tone repeats exactly over the record."""
+    index = int(round(frequency_hz * length / SAMPLE_RATE))
+    return index if index % 2 else index + 1
+
+
+def sine(amplitude, signal_bin, length, lead=0):
+    """lead + length samples of a tone that repeats exactly over the last length."""
+    return amplitude * np.sin(2 * math.pi * signal_bin * np.arange(-lead, length) / length)
+
+
+def power_spectrum(samples):
+    """One-sided power a bin with a Blackman-Harris window, in V² (white noise sums to its variance)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 1024 or not np.all(np.isfinite(samples)):
+        raise ModelError("the spectrum needs a finite record of at least 1024 samples")
+    window = windows.blackmanharris(samples.size, sym=False)
+    transform = np.fft.rfft((samples - samples.mean()) * window)
+    power = np.abs(transform) ** 2 / (samples.size * np.sum(window ** 2))
+    power[1:] *= 2
+    return power
+
+
+def sndr_db(samples, signal_bin, band_hz=BAND_HZ):
+    """SNDR in the band, the tone's main lobe against every other bin above DC.
+
+    Bins near DC and under the tone are left out, and the noise of the bins
+    counted is spread over the whole band by its mean.
+    """
+    power = power_spectrum(samples)
+    band = int(math.floor(band_hz * (2 * (power.size - 1)) / SAMPLE_RATE))
+    if not LOBE < signal_bin - LOBE and signal_bin + LOBE <= band:
+        raise ModelError(f"signal bin {signal_bin} is not clear inside the band of {band} bins")
+    tone = power[signal_bin - LOBE:signal_bin + LOBE + 1].sum()
+    counted = np.ones(band + 1, dtype=bool)
+    counted[:LOBE + 1] = False
+    counted[signal_bin - LOBE:signal_bin + LOBE + 1] = False
+    noise = power[:band + 1][counted].mean() * band
+    if noise <= 0 or tone <= 0:
+        raise ModelError("the record holds no tone or no noise")
+    return 10 * math.log10(tone / noise)
+
+
+def bits_to_volts(bits, reference):
+    bits = np.asarray(bits)
+    if bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise ModelError("a bitstream holds only 0 and 1")
+    return (2.0 * bits - 1) * reference
