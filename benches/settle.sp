@@ -152,12 +152,21 @@ meas tran cssample find vcs at=$&tsample
 meas tran insample find vin at=$&tsample
 meas tran cmdev max vdev from=$&tstart to=$&tend
 
+* slew as the mean slope from 10 % to 90 % of the largest step, which is a
+* lower bound of the slew rate when the step settles without slewing
+let x10 = xstart + 0.1*(xfinal - xstart)
+let x90 = xstart + 0.9*(xfinal - xstart)
+meas tran t10 when vx=$&x10 cross=1 td=$&tstart
+meas tran t90 when vx=$&x90 cross=1 td=$&tstart
+let slew_v_per_us = 0.8*abs(xfinal - xstart)/(t90 - t10)/1e6
+
 let error_pct = 100*abs(xend - xfinal)/abs(xfinal - xstart)
 let sample_err_pct = 100*abs(cssample - insample)/abs(insample)
 let vcmi_dev_mv = 1000*cmdev
 echo "error_pct = $&error_pct"
 echo "sample_err_pct = $&sample_err_pct"
 echo "vcmi_dev_mv = $&vcmi_dev_mv"
+echo "slew_v_per_us = $&slew_v_per_us"
 .endc
 
 .end

@@ -293,6 +293,7 @@ compose werr values $&e0p $&e0n $&e1p $&e1n $&e2p $&e2n $&e3p $&e3n $&e4p $&e4n 
 let weight_err_lsb = vecmax(werr)
 let vcmi_shift_mv = 1000*abs(cm0 - cm32)
 let vcmi_mv = 1000*cm32
+let offset_mv = -1000*uref
 echo "step_mv = $&step_mv"
 echo "weight_err_lsb = $&weight_err_lsb"
 echo "w0p_mv = $&w0p_mv"
@@ -310,6 +311,7 @@ echo "w5n_mv = $&w5n_mv"
 echo "vcmi_shift_mv = $&vcmi_shift_mv"
 echo "vcmi_mv = $&vcmi_mv"
 echo "a1 = $&a1"
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end

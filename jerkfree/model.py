@@ -343,7 +343,7 @@ def sndr_db(samples, signal_bin, band_hz=BAND_HZ):
     """
     power = power_spectrum(samples)
     band = int(math.floor(band_hz * (2 * (power.size - 1)) / SAMPLE_RATE))
-    if not LOBE < signal_bin - LOBE and signal_bin + LOBE <= band:
+    if not (LOBE < signal_bin - LOBE and signal_bin + LOBE <= band):
         raise ModelError(f"signal bin {signal_bin} is not clear inside the band of {band} bins")
     tone = power[signal_bin - LOBE:signal_bin + LOBE + 1].sum()
     counted = np.ones(band + 1, dtype=bool)

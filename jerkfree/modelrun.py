@@ -1,0 +1,528 @@
+# ------------------------------------------------------------------------------
+# modelrun.py    model, agree and cal command benches
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from jerkfree import calibration, model, noise, wholerun
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = {
+    "ota1":              "benches/ota1.sp",
+    "ota2":              "benches/ota2.sp",
+    "settle":            "benches/settle.sp",
+    "trim":              "benches/trim.sp",
+    "offset":            "benches/offset.sp",
+    "comparator_offset": "benches/comparator_offset.sp",
+    "noise":             "benches/noise.sp",
+    "mod_dc":            "benches/mod_dc.sp",
+}
+LEVELS = ("circuit/int1.spice", "circuit/int2.spice", "circuit/sdm.spice")
+DECK_TIMEOUT = 3600
+
+# -6 dBFS tone with its second and third harmonics in band
+AMPLITUDE = 0.25
+TONE_HZ   = 523.0
+RECORD    = 1 << 16
+LEAD      = 1024
+
+# whole circuit at +1/4 full scale, as the mod_dc bench counts it
+AGREE_INPUT  = 0.125
+AGREE_CYCLES = 528
+AGREE_SKIP   = 16
+AGREE_COUNT  = 512
+RESET_CYCLES = 8
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf|-inf)\s*$")
+# ngspice goes on after a failed gmin or source stepping, so those warnings pass
+TROUBLE = re.compile(r"(?im)^\s*error\b.*$|^.*(fatal|no such vector|singular matrix|timestep too small|"
+                     r"failed!|out of interval|aborted).*$")
+
+
+class BenchError(Exception):
+    """A run, a measure or a figure that the bench cannot give."""
+
+
+# ------------------------------------------------------------------------------
+# block decks through the corner's header and netlist
+# ------------------------------------------------------------------------------
+
+def read_figures(text):
+    """Last value printed under each name; a bench prefix such as 'ota2.' is dropped."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match[1].split(".")[-1].lower()] = float(match[2])
+    return found
+
+
+def need(figures, name, bench):
+    if name not in figures:
+        raise BenchError(f"{bench} printed no {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise BenchError(f"{bench} printed {name} = {value}")
+    return value
+
+
+def netlist_cells(netlist):
+    """Subcircuits that the netlist defines, with the helpers of every circuit file that holds one of them.
+
+    An extracted cell comes flat, so its schematic file is dropped whole,
+    helpers included, and never defines the cell a second time.
+    """
+    known = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    for path in sorted((ROOT / "circuit").glob("*.spice")):
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text())}
+        if defined & known:
+            known |= defined
+    return known
+
+
+def deck_text(deck, header, netlist, title):
+    """A block deck with the netlist's cells in place of its own includes."""
+    body = wholerun.expand(ROOT / deck, netlist_cells(netlist))
+    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
+
+
+def run_deck(bench, folder, header, netlist, settings=()):
+    """Figures of one block deck, run in folder; any ngspice trouble raises."""
+    text = deck_text(DECKS[bench], header, netlist, f"{bench} for the model")
+    if settings:
+        text = wholerun.override(text, settings)
+    path = Path(folder) / f"model_{bench}.sp"
+    path.write_text(text)
+    start = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          timeout=DECK_TIMEOUT)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"model_{bench}.log").write_text(log)
+    trouble = TROUBLE.search(log)
+    if done.returncode or trouble:
+        raise BenchError(f"ngspice failed on {path.name}: {trouble[0].strip() if trouble else done.returncode}")
+    print(f"note: {bench} deck took {time.monotonic() - start:.0f} s")
+    return read_figures(done.stdout)
+
+
+# ------------------------------------------------------------------------------
+# comparator threshold from the staircase
+# ------------------------------------------------------------------------------
+
+def read_columns(path, count):
+    """Columns of wrdata output (time and value for each vector)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: unreadable ({error})") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: expected {2 * count} finite columns")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
+
+
+def decisions(times, clock, output, sensed, vdd, settle=40e-9):
+    """Comparator input at each rising edge of PHC, and D settle after it."""
+    high = clock > vdd / 2
+    edges = np.nonzero(~high[:-1] & high[1:])[0]
+    if edges.size < 4:
+        raise BenchError("fewer than four comparator decisions")
+    instants = times[edges] + (vdd / 2 - clock[edges]) / (clock[edges + 1] - clock[edges]) * (times[edges + 1] - times[edges])
+    late = instants + settle <= times[-1]
+    instants = instants[late]
+    inputs = np.interp(instants, times, sensed)
+    levels = np.interp(instants + settle, times, output) / vdd
+    if np.any((levels > 0.2) & (levels < 0.8)):
+        raise BenchError("D is between logic levels after a decision")
+    return inputs, (levels > 0.5).astype(int)
+
+
+def threshold(inputs, bits):
+    """Switching level on the rise and on the fall of a triangle; (offset, hysteresis).
+
+    The input must rise to one peak and fall back, and D must change exactly
+    once each way, or the record cannot give a threshold.
+    """
+    inputs, bits = np.asarray(inputs, dtype=float), np.asarray(bits)
+    if inputs.size != bits.size or inputs.size < 4:
+        raise BenchError("inputs and decisions do not pair up")
+    peak = int(np.argmax(inputs))
+    rising, falling = slice(0, peak + 1), slice(peak, inputs.size)
+    if not (np.all(np.diff(inputs[rising]) > 0) and np.all(np.diff(inputs[falling]) < 0)):
+        raise BenchError("the input is not one rise and one fall")
+    levels = []
+    for part, before, after in ((rising, 0, 1), (falling, 1, 0)):
+        changes = np.nonzero(np.diff(bits[part]))[0]
+        if changes.size != 1 or bits[part][changes[0]] != before or bits[part][changes[0] + 1] != after:
+            raise BenchError(f"D changes {changes.size} times on one slope of the triangle")
+        index = changes[0]
+        levels.append((inputs[part][index] + inputs[part][index + 1]) / 2)
+    return (levels[0] + levels[1]) / 2, levels[0] - levels[1]
+
+
+def comparator_figures(folder, header, netlist, vdd):
+    run_deck("comparator_offset", folder, header, netlist)
+    times, (clock, output, sensed) = read_columns(Path(folder) / "comparator_offset.txt", 3)
+    inputs, bits = decisions(times, clock, output, sensed, vdd)
+    offset, hysteresis = threshold(inputs, bits)
+    step = np.median(np.abs(np.diff(inputs)))
+    return {"comparator_offset_mv": offset * 1e3, "comparator_hysteresis_mv": hysteresis * 1e3,
+            "comparator_step_mv": step * 1e3}
+
+
+# ------------------------------------------------------------------------------
+# capacitors of the netlist
+# ------------------------------------------------------------------------------
+
+def netlist_capacitors(header_text, netlist, temperature, kit_root):
+    """Loop capacitors of the flattened modulator at the corner's temperature, in pF."""
+    text = Path(netlist).read_text() + "\n" + "\n".join((ROOT / level).read_text() for level in LEVELS)
+    cells = noise.subcircuits(text)
+    kit = noise.kit_capacitors(header_text, kit_root)
+    found = noise.capacitors(cells, "sdm", kit, temperature)
+    between = lambda first, second: noise.capacitance_between(found, first, second)
+    on = lambda net, besides=(): noise.capacitance_on(found, net, besides)
+
+    values = {}
+    for side, other in (("p", "n"), ("n", "p")):
+        x1, x2, y = f"x1{side}", f"x2{side}", f"y{side}"
+        top1, bottom1 = f"xint1.xsc.top{side}", f"xint1.xsc.bot{side}"
+        top2, bottom2 = f"xint2.xsc.top{side}", f"xint2.xsc.plate{side}"
+        sum1, sum2 = f"sum{side}", f"xint2.sum{side}"
+        part = {
+            "cs1_pf": between(top1, bottom1),
+            "ci1_pf": between(sum1, x1),
+            "cp1_pf": on(sum1, [x1]) + on(top1, [bottom1]),
+            "cs2_pf": between(top2, bottom2),
+            "ci2_pf": between(sum2, x2),
+            "cp2_pf": on(sum2, [x2]) + on(top2, [bottom2]),
+            "summer_u_pf": between(y, f"xsum.bu{side}"),
+            "summer_x1_pf": between(y, f"xsum.b1{side}"),
+            "summer_x2_pf": between(y, f"xsum.b2{side}"),
+            "summer_total_pf": on(y),
+        }
+        units = [between(f"xtrim.ut{side}{bit}", f"xtrim.ub{side}{bit}") for bit in range(calibration.BITS)]
+        for name, farads in part.items():
+            if farads <= 0 and not name.startswith("cp"):
+                raise BenchError(f"the netlist gives no {name} on the {side.upper()} side")
+            values.setdefault(name, []).append(farads * 1e12)
+        if min(units) <= 0:
+            raise BenchError(f"the netlist lacks a trim unit on the {side.upper()} side")
+        values.setdefault("trim_units_pf", []).append([unit * 1e12 for unit in units])
+    result = {name: sum(pair) / 2 for name, pair in values.items() if name != "trim_units_pf"}
+    result["trim_units_pf"] = [sum(pair) / 2 for pair in zip(*values["trim_units_pf"])]
+    return result
+
+
+# ------------------------------------------------------------------------------
+# noise bench terms
+# ------------------------------------------------------------------------------
+
+def noise_terms(folder, header, netlist, temperature, kit_root):
+    """In-band white and flicker rms of each trim case, in uV, from the noise bench's own estimate."""
+    header_text = Path(header).read_text()
+    cells = noise.subcircuits(Path(netlist).read_text())
+    kit = noise.kit_capacitors(header_text, kit_root)
+    int1_caps = noise.capacitors(cells, noise.SAMPLING_CELL, kit, temperature)
+    trim_caps = noise.capacitors(cells, noise.TRIM_CELL, kit, temperature)
+    result = {}
+    for case, setting in noise.CASES.items():
+        sampling, weights, carried = noise.probe_weights(int1_caps, trim_caps, setting["bits"])
+        mean = sum(sampling.values()) / 2
+        others = sum(carried.values()) / 2
+        frequency, charge = noise.run_case(ROOT / DECKS["noise"], case, weights, Path(folder), header, netlist)
+        white = (noise.sampling_variance(temperature, mean, others) + noise.sampled_white_variance(frequency, charge)
+                 + noise.LATER_STAGES ** 2)
+        result[case] = {"white": math.sqrt(white) * 1e6,
+                        "flicker": math.sqrt(noise.flicker_variance(frequency, charge)) * 1e6}
+    return result
+
+
+# ------------------------------------------------------------------------------
+# parameters from the block benches
+# ------------------------------------------------------------------------------
+
+def ota_parameters(folder, header, netlist):
+    first = run_deck("ota1", folder, header, netlist)
+    second = run_deck("ota2", folder, header, netlist)
+    return {
+        "ota1_gain_db": need(first, "dc_gain_db", "ota1"),
+        "ota1_crossover_mhz": need(first, "ugf_mhz", "ota1"),
+        "ota2_gain_db": need(second, "dc_gain_db", "ota2"),
+        "ota2_crossover_mhz": need(second, "ugf_mhz", "ota2"),
+    }
+
+
+def trim_weights(figures, bench="trim"):
+    return {sign: [need(figures, f"w{bit}{sign}_mv", bench) for bit in range(calibration.BITS)] for sign in "pn"}
+
+
+def loop_parameters(measured, capacitors):
+    """Model parameters: the plan's values for what no bench measures, then the measured ones."""
+    parameters = model.ideal_parameters()
+    parameters.update(capacitors)
+    parameters.update(measured)
+    return model.checked(parameters)
+
+
+def parameter_table(parameters, sources):
+    lines = ["| parameter | value | unit | source |", "|---|---|---|---|"]
+    for name, (unit, _) in model.PARAMETERS.items():
+        value = parameters[name]
+        if isinstance(value, dict):
+            text = "p " + " ".join(f"{weight:.4f}" for weight in value["p"]) + ", n " + " ".join(f"{weight:.4f}" for weight in value["n"])
+        elif isinstance(value, list):
+            text = " ".join(f"{item:.5f}" for item in value)
+        else:
+            text = f"{value:.6g}"
+        lines.append(f"| {name} | {text} | {unit} | {sources.get(name, 'plan value, not measured')} |")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# model runs
+# ------------------------------------------------------------------------------
+
+def spectrum_run(parameters, code, seed=model.SEED):
+    """SNDR at -6 dBFS with the trim at code, and the peak swing of each integrator a side in mV."""
+    modulator = model.Modulator(parameters, seed=seed)
+    modulator.code = code
+    tone = model.coherent_bin(TONE_HZ, RECORD)
+    bits, x1, x2 = modulator.run(model.sine(AMPLITUDE, tone, RECORD, LEAD))
+    output = model.bits_to_volts(bits[LEAD:], parameters["reference_v"])
+    return {
+        "sndr": model.sndr_db(output, tone),
+        "x1_swing_mv": 500 * float(np.max(np.abs(x1[LEAD:]))),
+        "x2_swing_mv": 500 * float(np.max(np.abs(x2[LEAD:]))),
+        "power": model.power_spectrum(output),
+        "tone": tone,
+    }
+
+
+def dc_density(parameters, level, cycles, skip, count, reset_cycles=RESET_CYCLES):
+    """Ones-density of the noiseless model over count cycles after skip, RSTI for the first cycles."""
+    if skip + count > cycles:
+        raise BenchError(f"{skip} + {count} cycles do not fit in {cycles}")
+    modulator = model.Modulator(parameters, noise=False)
+    bits = []
+    for cycle in range(cycles):
+        modulator.rsti = int(cycle < reset_cycles)
+        bits.append(modulator.step(level))
+    return float(np.mean(bits[skip:skip + count]))
+
+
+def ones_counter(parameters, offset_mv, weights):
+    """count_ones for the search: the model in CAL, running on from trial to trial."""
+    modulator = model.Modulator(parameters, noise=False)
+    modulator.cal = 1
+
+    def count_ones(code, wait, count):
+        modulator.code = code
+        for _ in range(wait):
+            modulator.step(0.0)
+        return int(sum(modulator.step(0.0) for _ in range(count)))
+
+    return count_ones
+
+
+# ------------------------------------------------------------------------------
+# benches
+# ------------------------------------------------------------------------------
+
+def environment():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return {
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "kit": os.environ.get("PDK_ROOT", "/opt/pdk"),
+    }
+
+
+def show(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def bench_model(env, args):
+    folder, header, netlist = env["folder"], env["header"], env["netlist"]
+    measured, sources = {}, {}
+
+    measured.update(ota_parameters(folder, header, netlist))
+    sources.update(dict.fromkeys(["ota1_gain_db", "ota1_crossover_mhz"], "ota1 bench (dc_gain_db, ugf_mhz)"))
+    sources.update(dict.fromkeys(["ota2_gain_db", "ota2_crossover_mhz"], "ota2 bench (dc_gain_db, ugf_mhz)"))
+
+    settle = run_deck("settle", folder, header, netlist)
+    measured["ota1_slew_v_per_us"] = need(settle, "slew_v_per_us", "settle")
+    sources["ota1_slew_v_per_us"] = "settle bench, largest step"
+
+    comparator = comparator_figures(folder, header, netlist, env["vdd"])
+    measured["comparator_offset_mv"] = comparator["comparator_offset_mv"]
+    measured["comparator_hysteresis_mv"] = comparator["comparator_hysteresis_mv"]
+    sources.update(dict.fromkeys(["comparator_offset_mv", "comparator_hysteresis_mv"], "comparator_offset deck"))
+
+    trim = run_deck("trim", folder, header, netlist)
+    measured["a1"] = need(trim, "a1", "trim")
+    measured["offset_mv"] = need(trim, "offset_mv", "trim")
+    measured["trim_weights_mv"] = trim_weights(trim)
+    sources.update(dict.fromkeys(["a1", "offset_mv", "trim_weights_mv"], "trim bench"))
+
+    terms = noise_terms(folder, header, netlist, env["temperature"], env["kit"])
+    capacitors = netlist_capacitors(Path(header).read_text(), netlist, env["temperature"], env["kit"])
+    sources.update(dict.fromkeys(capacitors, "netlist capacitors"))
+    sources.update(dict.fromkeys(["noise_white_uvrms", "noise_flicker_uvrms"], "noise bench terms of the case"))
+
+    print("note: SNDR from the Python model with this corner's block parameters; the noise terms are the "
+          "noise bench's estimate from .noise plus kT/C")
+    results = {}
+    for case, code in (("code32", calibration.MID_CODE), ("fulltrim", 0)):
+        case_measured = dict(measured)
+        case_measured["noise_white_uvrms"] = terms[case]["white"]
+        case_measured["noise_flicker_uvrms"] = terms[case]["flicker"]
+        # the full-trim part is one whose front-end offset takes the whole trim
+        if case == "fulltrim":
+            case_measured["offset_mv"] = calibration.trim_mv(code, measured["trim_weights_mv"])
+        parameters = loop_parameters(case_measured, capacitors)
+        results[case] = spectrum_run(parameters, code)
+        table = parameter_table(parameters, sources)
+        (folder / f"model_parameters_{case}.md").write_text(table + "\n")
+        power = results[case]["power"]
+        frequency = np.arange(power.size) * model.SAMPLE_RATE / RECORD
+        np.savetxt(folder / f"model_spectrum_{case}.txt", np.column_stack([frequency, power]),
+                   header="frequency_hz power_v2_per_bin", fmt="%.6e")
+        print(f"\nparameters of the {case} run\n{table}\n")
+
+    show("a1", measured["a1"])
+    show("cs1_over_ci1", capacitors["cs1_pf"] / capacitors["ci1_pf"])
+    show("slew_v_per_us", measured["ota1_slew_v_per_us"])
+    show("comparator_offset_mv", comparator["comparator_offset_mv"])
+    show("comparator_hysteresis_mv", comparator["comparator_hysteresis_mv"])
+    show("comparator_step_mv", comparator["comparator_step_mv"])
+    for case in results:
+        show(f"{case}_white_uvrms", terms[case]["white"])
+        show(f"{case}_flicker_uvrms", terms[case]["flicker"])
+        show(f"x1_swing_{case}_mv", results[case]["x1_swing_mv"])
+        show(f"x2_swing_{case}_mv", results[case]["x2_swing_mv"])
+        show(f"sndr_{case}_db", results[case]["sndr"])
+    show("x1_swing_mv", max(result["x1_swing_mv"] for result in results.values()))
+    show("x2_swing_mv", max(result["x2_swing_mv"] for result in results.values()))
+    show("sndr_db", min(result["sndr"] for result in results.values()))
+
+
+def bench_agree(env, args):
+    folder, header, netlist = env["folder"], env["header"], env["netlist"]
+    measured = ota_parameters(folder, header, netlist)
+    settle = run_deck("settle", folder, header, netlist)
+    measured["ota1_slew_v_per_us"] = need(settle, "slew_v_per_us", "settle")
+    comparator = comparator_figures(folder, header, netlist, env["vdd"])
+    measured["comparator_offset_mv"] = comparator["comparator_offset_mv"]
+    measured["comparator_hysteresis_mv"] = comparator["comparator_hysteresis_mv"]
+    offset = run_deck("offset", folder, header, netlist)
+    measured["a1"] = need(offset, "a1", "offset")
+    measured["offset_mv"] = need(offset, "offset_mv", "offset")
+    capacitors = netlist_capacitors(Path(header).read_text(), netlist, env["temperature"], env["kit"])
+    parameters = loop_parameters(measured, capacitors)
+    print(parameter_table(parameters, {}))
+
+    count = min(AGREE_COUNT, args.cycles - AGREE_SKIP)
+    expected = model.ideal_parameters()
+    model_density = dc_density(parameters, AGREE_INPUT, args.cycles, AGREE_SKIP, count)
+    ideal_density = dc_density(expected, AGREE_INPUT, args.cycles, AGREE_SKIP, count)
+    transistor_density, seconds = whole_density(folder, header, netlist, env["vdd"], args.cycles, count)
+
+    print("note: the model runs without noise, because the transistors are silent in an ngspice transient")
+    print(f"note: ones-density over cycles {AGREE_SKIP} to {AGREE_SKIP + count - 1} at +1/4 full scale, "
+          f"RSTI for the first {RESET_CYCLES} cycles")
+    show("a1", measured["a1"])
+    show("offset_mv", measured["offset_mv"])
+    show("ideal_density", ideal_density)
+    show("model_density", model_density)
+    show("transistor_density", transistor_density)
+    show("cpu_s_per_cycle", seconds / args.cycles, 4)
+    show("density_diff_pct", 100 * abs(model_density - transistor_density))
+
+
+def whole_density(folder, header, netlist, vdd, cycles, count):
+    """Ones-density of the whole circuit on mod_dc, run as the mod_dc bench runs it."""
+    known = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    # the deck text exactly as the mod_dc bench gives it to wholerun
+    body = wholerun.join_continuations(wholerun.strip_analysis(wholerun.expand(ROOT / DECKS["mod_dc"], known)))
+    scope = wholerun.parameters(body)
+    scope["vdd"] = vdd
+    if abs(scope.get("uin", math.nan) - AGREE_INPUT) > 1e-9:
+        raise BenchError(f"mod_dc drives uin = {scope.get('uin')}, not {AGREE_INPUT} V")
+    vectors, seconds, stops = wholerun.simulate(body, cycles, folder, header, Path(netlist), scope)
+    times = vectors["time"]
+    if "v(d)" not in vectors:
+        raise BenchError("the whole run saved no v(d)")
+    instants = (np.arange(cycles) + wholerun.SAMPLE_PHASE) * wholerun.PERIOD
+    bits = wholerun.bits_from(wholerun.sample(times, vectors["v(d)"], instants), vdd)
+    density, _ = wholerun.density_error(bits, 0.5 + AGREE_INPUT, AGREE_SKIP, count)
+    print(f"stops = {stops}")
+    return density, seconds
+
+
+def bench_cal(env, args):
+    folder, header, netlist = env["folder"], env["header"], env["netlist"]
+    trim = run_deck("trim", folder, header, netlist)
+    a1 = need(trim, "a1", "trim")
+    offset_mv = need(trim, "offset_mv", "trim")
+    weights = trim_weights(trim)
+    parameters = model.ideal_parameters()
+    parameters.update({"a1": a1, "offset_mv": offset_mv, "trim_weights_mv": weights})
+    parameters = model.checked(parameters)
+
+    code, trace = calibration.search(ones_counter(parameters, offset_mv, weights), count=args.count)
+    residual = calibration.trim_mv(code, weights) - offset_mv
+    print("note: measured on this sample: front-end offset, trim bit weights and a1 (trim bench); "
+          "ideal: OTA gain and speed, capacitors, comparator, noise")
+    for step in trace:
+        print(f"note: trial code {step.code}, N1 {step.ones} of {args.count}, {'kept' if step.kept else 'dropped'}")
+    show("offset_before_mv", offset_mv)
+    show("a1", a1)
+    show("step_mv", need(trim, "step_mv", "trim"))
+    show("weight_err_lsb", need(trim, "weight_err_lsb", "trim"))
+    print(f"code = {code}")
+    show("residual_signed_mv", residual)
+    show("residual_mv", abs(residual))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jerkfree.modelrun")
+    parser.add_argument("bench", choices=["model", "agree", "cal"])
+    parser.add_argument("--cycles", type=int, default=AGREE_CYCLES,
+                        help="agree only: whole-circuit cycles (shorter runs are for trying the bench)")
+    parser.add_argument("--count", type=int, default=calibration.COUNT_CYCLES,
+                        help="cal only: cycles counted a search step")
+    args = parser.parse_args(argv)
+    try:
+        if args.cycles <= AGREE_SKIP + 1 or args.count < 2:
+            raise BenchError("too few cycles")
+        env = environment()
+        start = time.monotonic()
+        {"model": bench_model, "agree": bench_agree, "cal": bench_cal}[args.bench](env, args)
+        print(f"note: {args.bench} bench took {time.monotonic() - start:.0f} s")
+    except (BenchError, model.ModelError, calibration.CalibrationError, noise.NoiseError, wholerun.RunError,
+            OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"modelrun: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
