@@ -149,36 +149,44 @@ def decisions(times, clock, output, sensed, vdd, settle=40e-9):
 
 
 def threshold(inputs, bits):
-    """Switching level on the rise and on the fall of a triangle; (offset, hysteresis).
+    """Offset and hysteresis of the threshold comparator that best explains the decisions.
 
-    The input must rise to one peak and fall back, and D must change exactly
-    once each way, or the record cannot give a threshold.
+    Every pair on a grid of half the input step is played through the record,
+    each decision moving the next threshold by half the hysteresis, and the
+    centre of the pairs with the fewest misses is taken. Returns (offset,
+    hysteresis, misses). The input must rise to one peak and fall back, and
+    each slope must hold both decisions.
     """
     inputs, bits = np.asarray(inputs, dtype=float), np.asarray(bits)
     if inputs.size != bits.size or inputs.size < 4:
         raise BenchError("inputs and decisions do not pair up")
     peak = int(np.argmax(inputs))
-    rising, falling = slice(0, peak + 1), slice(peak, inputs.size)
-    if not (np.all(np.diff(inputs[rising]) > 0) and np.all(np.diff(inputs[falling]) < 0)):
+    if not (np.all(np.diff(inputs[:peak + 1]) > 0) and np.all(np.diff(inputs[peak:]) < 0)) or peak in (0, inputs.size - 1):
         raise BenchError("the input is not one rise and one fall")
-    levels = []
-    for part, before, after in ((rising, 0, 1), (falling, 1, 0)):
-        changes = np.nonzero(np.diff(bits[part]))[0]
-        if changes.size != 1 or bits[part][changes[0]] != before or bits[part][changes[0] + 1] != after:
-            raise BenchError(f"D changes {changes.size} times on one slope of the triangle")
-        index = changes[0]
-        levels.append((inputs[part][index] + inputs[part][index + 1]) / 2)
-    return (levels[0] + levels[1]) / 2, levels[0] - levels[1]
+    for part in (bits[:peak + 1], bits[peak:]):
+        if part.min() == part.max():
+            raise BenchError("D never changes on one slope of the triangle")
+    step = float(np.median(np.abs(np.diff(inputs)))) / 2
+    low, high = inputs.min(), inputs.max()
+    offsets, widths = np.meshgrid(np.arange(low, high + step / 2, step), np.arange(0.0, high - low + step / 2, step))
+    offsets, widths = offsets.ravel(), widths.ravel()
+    last = np.zeros(offsets.size, dtype=bool)
+    misses = np.zeros(offsets.size, dtype=int)
+    for value, bit in zip(inputs, bits):
+        last = value > offsets + np.where(last, -widths, widths) / 2
+        misses += last != bool(bit)
+    best = misses == misses.min()
+    return float(offsets[best].mean()), float(widths[best].mean()), int(misses.min())
 
 
 def comparator_figures(folder, header, netlist, vdd):
     run_deck("comparator_offset", folder, header, netlist)
     times, (clock, output, sensed) = read_columns(Path(folder) / "comparator_offset.txt", 3)
     inputs, bits = decisions(times, clock, output, sensed, vdd)
-    offset, hysteresis = threshold(inputs, bits)
+    offset, hysteresis, misses = threshold(inputs, bits)
     step = np.median(np.abs(np.diff(inputs)))
     return {"comparator_offset_mv": offset * 1e3, "comparator_hysteresis_mv": hysteresis * 1e3,
-            "comparator_step_mv": step * 1e3}
+            "comparator_step_mv": step * 1e3, "comparator_misses": misses, "comparator_decisions": inputs.size}
 
 
 # ------------------------------------------------------------------------------
@@ -322,7 +330,7 @@ def dc_density(parameters, level, cycles, skip, count, reset_cycles=RESET_CYCLES
     return float(np.mean(bits[skip:skip + count]))
 
 
-def ones_counter(parameters, offset_mv, weights):
+def ones_counter(parameters):
     """count_ones for the search: the model in CAL, running on from trial to trial."""
     modulator = model.Modulator(parameters, noise=False)
     modulator.cal = 1
@@ -413,6 +421,8 @@ def bench_model(env, args):
     show("comparator_offset_mv", comparator["comparator_offset_mv"])
     show("comparator_hysteresis_mv", comparator["comparator_hysteresis_mv"])
     show("comparator_step_mv", comparator["comparator_step_mv"])
+    show("comparator_misses", comparator["comparator_misses"])
+    show("comparator_decisions", comparator["comparator_decisions"])
     for case in results:
         show(f"{case}_white_uvrms", terms[case]["white"])
         show(f"{case}_flicker_uvrms", terms[case]["flicker"])
@@ -487,7 +497,7 @@ def bench_cal(env, args):
     parameters.update({"a1": a1, "offset_mv": offset_mv, "trim_weights_mv": weights})
     parameters = model.checked(parameters)
 
-    code, trace = calibration.search(ones_counter(parameters, offset_mv, weights), count=args.count)
+    code, trace = calibration.search(ones_counter(parameters), count=args.count)
     residual = calibration.trim_mv(code, weights) - offset_mv
     print("note: measured on this sample: front-end offset, trim bit weights and a1 (trim bench); "
           "ideal: OTA gain and speed, capacitors, comparator, noise")

@@ -1,0 +1,262 @@
+# ------------------------------------------------------------------------------
+# test_modelrun.py    model, agree and cal benches
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jerkfree import calibration, model, modelrun
+from jerkfree.calibration import search, trim_mv
+from jerkfree.modelrun import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "model"
+KIT = Path(__file__).parent / "cases" / "noise" / "kit" / "cornerCAP.lib"
+LEAVES = ("bias", "ladder", "clkgen", "ota1", "int1_sc", "trim", "ota2", "int2_sc", "summer", "comparator")
+BINARY = {"p": [0.5 * 2 ** bit for bit in range(6)], "n": [-0.5 * 2 ** bit for bit in range(6)]}
+# a kept bit needs N1 <= 8192 + 4, that is a net input of at most 4/16384 V
+KEEP_MV = 1000 * calibration.MARGIN / calibration.COUNT_CYCLES
+
+
+# ------------------------------------------------------------------------------
+# bench output
+# ------------------------------------------------------------------------------
+
+def test_figures_of_a_trim_run():
+    figures = modelrun.read_figures((CASES / "trim_tt.log").read_text())
+    assert figures["a1"] == pytest.approx(0.4987)
+    assert figures["offset_mv"] == pytest.approx(-0.0312)
+    weights = modelrun.trim_weights(figures)
+    assert weights["p"][5] == pytest.approx(15.98)
+    assert weights["n"][0] == pytest.approx(-0.501)
+
+
+def test_garbled_trim_run_fails():
+    figures = modelrun.read_figures((CASES / "trim_garbled.log").read_text())
+    with pytest.raises(BenchError, match="w3n_mv"):
+        modelrun.trim_weights(figures)
+    with pytest.raises(BenchError, match="a1"):
+        modelrun.need(figures, "a1", "trim")
+
+
+def test_bench_prefix_is_dropped():
+    figures = modelrun.read_figures("ota2.dc_gain_db = 62.5\nota2.ugf_mhz = 8.1\nxstart = -2.4e-01\n")
+    assert figures == {"dc_gain_db": 62.5, "ugf_mhz": 8.1, "xstart": -0.24}
+
+
+@pytest.mark.parametrize("line", ["Error: measure  t10  :  out of interval", " meas t10 failed!",
+                                  "doAnalyses: TRAN:  Timestep too small", "Error on line 12"])
+def test_ngspice_trouble_is_seen(line):
+    assert modelrun.TROUBLE.search(f"note\n{line}\n")
+
+
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed", "error_pct = 0.002",
+                                  "Warning: source stepping failed"])
+def test_ngspice_warnings_pass(line):
+    assert not modelrun.TROUBLE.search(f"note\n{line}\n")
+
+
+# ------------------------------------------------------------------------------
+# comparator threshold
+# ------------------------------------------------------------------------------
+
+def triangle(step=0.05e-3, span=1.5e-3):
+    rise = np.arange(-span, span + step / 2, step)
+    return np.concatenate([rise, rise[-2::-1]])
+
+
+def comparator_bits(inputs, offset, hysteresis):
+    bits, last = [], 0
+    for value in inputs:
+        last = int(value > offset + (hysteresis if last == 0 else -hysteresis) / 2)
+        bits.append(last)
+    return np.array(bits)
+
+
+@pytest.mark.parametrize("offset, hysteresis", [(0.31e-3, 0.0), (-0.42e-3, 0.2e-3), (0.12e-3, 0.4e-3)])
+def test_threshold_of_a_known_comparator(offset, hysteresis):
+    inputs = triangle()
+    found_offset, found_hysteresis, misses = modelrun.threshold(inputs, comparator_bits(inputs, offset, hysteresis))
+    assert misses == 0
+    assert found_offset == pytest.approx(offset, abs=0.026e-3)
+    assert found_hysteresis == pytest.approx(hysteresis, abs=0.051e-3)
+
+
+def test_threshold_counts_decisions_it_cannot_explain():
+    inputs = triangle()
+    bits = comparator_bits(inputs, 0.2e-3, 0.0)
+    bits[3] = 1
+    offset, hysteresis, misses = modelrun.threshold(inputs, bits)
+    assert misses == 1
+    assert offset == pytest.approx(0.2e-3, abs=0.051e-3)
+
+
+def test_threshold_needs_both_decisions_on_each_slope():
+    inputs = triangle()
+    with pytest.raises(BenchError, match="never changes"):
+        modelrun.threshold(inputs, np.zeros(inputs.size, dtype=int))
+    bits = comparator_bits(inputs, 0.0, 0.0)
+    bits[inputs.size // 2:] = 1
+    with pytest.raises(BenchError, match="never changes"):
+        modelrun.threshold(inputs, bits)
+
+
+def test_threshold_needs_rise_then_fall():
+    inputs = -triangle()
+    with pytest.raises(BenchError, match="rise"):
+        modelrun.threshold(inputs, comparator_bits(inputs, 0.0, 0.0))
+
+
+def waveforms(levels, bits, vdd=1.2, period=2e-6, points=200):
+    times = np.linspace(0, period * len(levels), points * len(levels), endpoint=False)
+    cycle = (times // period).astype(int)
+    phase = times / period - cycle
+    clock = np.where(phase >= 0.5, vdd, 0.0)
+    # D follows 10 ns after the clock edge, the input holds through the cycle
+    output = np.where(phase >= 0.5 + 10e-9 / period, np.asarray(bits)[cycle] * vdd,
+                      np.concatenate([[0], bits])[cycle] * vdd)
+    sensed = np.asarray(levels)[cycle]
+    return times, clock, output, sensed
+
+
+def test_decisions_pair_input_and_d():
+    levels = [-1e-3, 2e-3, -3e-3, 4e-3, 5e-3]
+    bits = [0, 1, 0, 1, 1]
+    inputs, found = modelrun.decisions(*waveforms(levels, bits), vdd=1.2)
+    assert inputs == pytest.approx(levels[:len(inputs)])
+    assert list(found) == bits[:len(found)]
+    assert len(found) >= 4
+
+
+def test_columns_of_wrdata(tmp_path):
+    path = tmp_path / "comparator_offset.txt"
+    rows = [f"{k * 1e-9} {k % 2} {k * 1e-9} 0.5 {k * 1e-9} {k * 1e-6}" for k in range(20)]
+    path.write_text("\n".join(rows) + "\n")
+    times, (clock, output, sensed) = modelrun.read_columns(path, 3)
+    assert times[3] == pytest.approx(3e-9)
+    assert sensed[4] == pytest.approx(4e-6)
+
+
+def test_columns_missing_or_garbled(tmp_path):
+    with pytest.raises(BenchError, match="not written"):
+        modelrun.read_columns(tmp_path / "none.txt", 3)
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(f"{k} 1 {k} 0" for k in range(20)) + "\n")
+    with pytest.raises(BenchError, match="columns"):
+        modelrun.read_columns(path, 3)
+    path.write_text("0 1 0 x 0 1\n" * 20)
+    with pytest.raises(BenchError, match="unreadable"):
+        modelrun.read_columns(path, 3)
+
+
+# ------------------------------------------------------------------------------
+# capacitors of the schematic netlist
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def schematic(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((ROOT / "circuit" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    return path
+
+
+def test_loop_capacitors_of_the_schematic(schematic):
+    found = modelrun.netlist_capacitors(f".lib {KIT} cap_typ\n", schematic, 27.0, "")
+    assert found["cs1_pf"] / found["ci1_pf"] == pytest.approx(0.5, rel=1e-6)
+    assert found["cs1_pf"] == pytest.approx(2.5, rel=0.02)
+    assert found["cs2_pf"] / found["ci2_pf"] == pytest.approx(0.5, rel=1e-6)
+    assert found["summer_x1_pf"] / found["summer_u_pf"] == pytest.approx(4.0, rel=1e-6)
+    assert found["summer_x2_pf"] / found["summer_u_pf"] == pytest.approx(4.0, rel=1e-6)
+    assert found["summer_total_pf"] > found["summer_u_pf"] + found["summer_x1_pf"] + found["summer_x2_pf"]
+    assert found["trim_units_pf"][5] / found["trim_units_pf"][0] == pytest.approx(32, rel=0.02)
+    assert found["trim_units_pf"][0] == pytest.approx(0.0278, rel=0.05)
+
+
+def test_missing_integrating_capacitor_fails(schematic, tmp_path):
+    text = schematic.read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("XCIN_")]
+    broken = tmp_path / "broken.spice"
+    broken.write_text("\n".join(lines))
+    with pytest.raises(BenchError, match="ci1_pf"):
+        modelrun.netlist_capacitors(f".lib {KIT} cap_typ\n", broken, 27.0, "")
+
+
+# ------------------------------------------------------------------------------
+# model runs
+# ------------------------------------------------------------------------------
+
+def test_dc_density_of_the_ideal_loop():
+    density = modelrun.dc_density(model.ideal_parameters(), 0.125, 528, 16, 512)
+    assert density == pytest.approx(0.625, abs=0.003)
+    density = modelrun.dc_density(model.ideal_parameters(), -0.125, 528, 16, 512)
+    assert density == pytest.approx(0.375, abs=0.003)
+
+
+def test_dc_density_window_must_fit():
+    with pytest.raises(BenchError):
+        modelrun.dc_density(model.ideal_parameters(), 0.125, 100, 16, 512)
+
+
+def test_spectrum_run_of_the_ideal_loop():
+    result = modelrun.spectrum_run(model.ideal_parameters(), calibration.MID_CODE)
+    assert result["sndr"] == pytest.approx(82.9, abs=1.5)
+    # the ideal loop swings x1 by about 216 mV a side at -6 dBFS
+    assert result["x1_swing_mv"] == pytest.approx(216, rel=0.1)
+
+
+def test_half_ci1_doubles_the_first_swing():
+    normal = modelrun.spectrum_run(model.ideal_parameters(), calibration.MID_CODE)
+    parameters = model.ideal_parameters() | {"a1": 1.0, "ci1_pf": 2.5}
+    halved = modelrun.spectrum_run(parameters, calibration.MID_CODE)
+    assert halved["x1_swing_mv"] / normal["x1_swing_mv"] == pytest.approx(2.0, rel=0.1)
+
+
+def test_bench_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert modelrun.main(["model"]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# calibration on the model in CAL
+# ------------------------------------------------------------------------------
+
+def ideal_code(offset_mv, weights=BINARY):
+    code = 0
+    for bit in reversed(range(calibration.BITS)):
+        trial = code | 1 << bit
+        if -offset_mv + trim_mv(trial, weights) <= KEEP_MV:
+            code = trial
+    return code
+
+
+def boundary_cases():
+    """Offsets 0.12 mV either side of each bit's decision, positive and negative codes."""
+    cases = []
+    for bit in reversed(range(calibration.BITS)):
+        trials = {calibration.MID_CODE | 1 << bit, 1 << bit} if bit < 5 else {calibration.MID_CODE}
+        for trial in sorted(trials):
+            for shift in (-0.12, 0.12):
+                cases.append((bit, trial, trim_mv(trial, BINARY) - KEEP_MV + shift))
+    return cases
+
+
+@pytest.mark.parametrize("bit, trial, offset_mv", boundary_cases())
+def test_search_on_the_model_near_each_decision(bit, trial, offset_mv):
+    parameters = model.ideal_parameters() | {"offset_mv": offset_mv}
+    parameters = model.checked(parameters)
+    code, trace = search(modelrun.ones_counter(parameters))
+    assert code == ideal_code(offset_mv)
+    assert any(step.code == trial for step in trace)
+    assert abs(trim_mv(code, BINARY) - offset_mv) <= 0.5
+
+
+@pytest.mark.parametrize("offset_mv", [-15.9, -7.3, -0.3, 0.0, 2.6, 11.1, 15.4])
+def test_search_on_the_model_ends_within_half_a_millivolt(offset_mv):
+    parameters = model.ideal_parameters() | {"offset_mv": offset_mv}
+    code, _ = search(modelrun.ones_counter(model.checked(parameters)))
+    assert abs(trim_mv(code, BINARY) - offset_mv) <= 0.5
