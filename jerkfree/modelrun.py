@@ -447,7 +447,14 @@ def bench_agree(env, args):
     measured["offset_mv"] = need(offset, "offset_mv", "offset")
     capacitors = netlist_capacitors(Path(header).read_text(), netlist, env["temperature"], env["kit"])
     parameters = loop_parameters(measured, capacitors)
-    print(parameter_table(parameters, {}))
+    sources = dict.fromkeys(capacitors, "netlist capacitors")
+    sources.update(dict.fromkeys(["ota1_gain_db", "ota1_crossover_mhz"], "ota1 bench (dc_gain_db, ugf_mhz)"))
+    sources.update(dict.fromkeys(["ota2_gain_db", "ota2_crossover_mhz"], "ota2 bench (dc_gain_db, ugf_mhz)"))
+    sources["ota1_slew_v_per_us"] = "settle bench, largest step"
+    sources.update(dict.fromkeys(["comparator_offset_mv", "comparator_hysteresis_mv"], "comparator_offset deck"))
+    sources.update(dict.fromkeys(["a1", "offset_mv"], "offset bench"))
+    sources.update(dict.fromkeys(["noise_white_uvrms", "noise_flicker_uvrms"], "none, the transient is noiseless"))
+    print(parameter_table(parameters, sources))
 
     count = min(AGREE_COUNT, args.cycles - AGREE_SKIP)
     expected = model.ideal_parameters()
