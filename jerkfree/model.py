@@ -13,7 +13,8 @@ SAMPLE_RATE = 512e3
 OSR         = 128
 BAND_HZ     = SAMPLE_RATE / (2 * OSR)
 FLICKER_HZ  = 1.0
-NOISE_BLOCK = 1 << 16
+# one noise block covers a whole spectrum run, lead included
+NOISE_BLOCK = 1 << 17
 SEED        = 1
 
 # Blackman-Harris main lobe, in bins either side of a tone
@@ -181,8 +182,9 @@ def flicker_noise(rng, length, inband_vrms):
     """1/f noise shaped from seeded white noise.
 
     Its density K/f integrates to inband_vrms squared from FLICKER_HZ to the
-    band edge. Frequencies below the first bin of the record cannot be made
-    and show as a slow offset, so the record holds less than that integral.
+    band edge. Nothing is made below the first bin of the record (3.9 Hz for
+    a block of NOISE_BLOCK samples), where it would only be a slow offset, so
+    the record holds less than that integral.
     """
     if inband_vrms == 0:
         return np.zeros(length)
