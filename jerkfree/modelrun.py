@@ -34,6 +34,7 @@ AMPLITUDE = 0.25
 TONE_HZ   = 523.0
 RECORD    = 1 << 16
 LEAD      = 1024
+SEEDS     = 8
 
 # whole circuit at +1/4 full scale, as the mod_dc bench counts it
 AGREE_INPUT  = 0.125
@@ -407,6 +408,9 @@ def bench_model(env, args):
             case_measured["offset_mv"] = calibration.trim_mv(code, measured["trim_weights_mv"])
         parameters = loop_parameters(case_measured, capacitors)
         results[case] = spectrum_run(parameters, code)
+        # the judged figure is seed 1; other seeds show the scatter of one record
+        scatter = [spectrum_run(parameters, code, seed)["sndr"] for seed in range(2, SEEDS + 1)]
+        results[case]["seeds"] = [results[case]["sndr"]] + scatter
         table = parameter_table(parameters, sources)
         (folder / f"model_parameters_{case}.md").write_text(table + "\n")
         power = results[case]["power"]
@@ -429,6 +433,8 @@ def bench_model(env, args):
         show(f"x1_swing_{case}_mv", results[case]["x1_swing_mv"])
         show(f"x2_swing_{case}_mv", results[case]["x2_swing_mv"])
         show(f"sndr_{case}_db", results[case]["sndr"])
+        show(f"sndr_{case}_seed_mean_db", float(np.mean(results[case]["seeds"])))
+        show(f"sndr_{case}_seed_min_db", float(np.min(results[case]["seeds"])))
     show("x1_swing_mv", max(result["x1_swing_mv"] for result in results.values()))
     show("x2_swing_mv", max(result["x2_swing_mv"] for result in results.values()))
     show("sndr_db", min(result["sndr"] for result in results.values()))
