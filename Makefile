@@ -15,7 +15,7 @@ C       ?= tt
 all: test
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib 'cocotb>=2.1,<3'
 
 # ------------------------------------------------------------------------------
 # drawn core, GDS under build/layout
