@@ -150,8 +150,12 @@ CASES = {
         Case("boundary_n_below", -3.35),
         Case("zero", 0.0),
         Case("garbage_random", 2.6, garbage="random", low_cycles=300, seed=7),
+        # the last trial counts exactly the threshold, which keeps the bit
+        Case("threshold_tie_last", 3.26),
     ),
     "short": (
+        # the first trial counts exactly the threshold
+        Case("threshold_tie_first", -0.25),
         Case("boundary_small_above", 0.35),
         Case("boundary_small_below", -0.15),
         Case("span_top", 15.5),

@@ -4,8 +4,8 @@
 
 import pytest
 
-from jerkfree.calibration import CalibrationError
-from jerkfree.logicloop import (BINARY, CASES, Loop, apparent_input, garbage_bits, pins_code, reference,
+from jerkfree.calibration import CalibrationError, threshold
+from jerkfree.logicloop import (BINARY, BUILDS, CASES, Loop, apparent_input, garbage_bits, pins_code, reference,
                                 residual_mv, scaled_margin, settled, weights_off)
 
 
@@ -115,3 +115,11 @@ def test_cases_cover_the_review_findings():
     assert {case.garbage for case in cases} >= {"random", "stuck"}
     assert any(case.weights is not BINARY for case in cases)
     assert min(case.offset_mv for case in cases) < -16 and max(case.offset_mv for case in cases) > 15.5
+
+
+@pytest.mark.parametrize("build, name, trial", [("product", "threshold_tie_last", 5), ("short", "threshold_tie_first", 0)])
+def test_tie_cases_count_exactly_the_threshold(build, name, trial):
+    case = next(case for case in CASES[build] if case.name == name)
+    count, margin = BUILDS[build]["COUNT_CYCLES"], BUILDS[build]["MARGIN"]
+    _, trace = reference(case.offset_mv, case.weights, count, margin, 32)
+    assert trace[trial].ones == threshold(count, margin) and trace[trial].kept
