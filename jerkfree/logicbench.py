@@ -7,7 +7,8 @@ import time
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, First, Timer
+from cocotb.utils import get_sim_time
 
 from jerkfree import calibration
 from jerkfree.calibration import CalibrationError, Logic, Outputs
@@ -34,6 +35,23 @@ def sample(dut):
 
 def parameter(dut, name):
     return int(getattr(dut, name).value)
+
+
+async def watch_changes(dut, tally):
+    """Counts output changes away from a rising edge of CLKD while RSTN is high.
+
+    The clock starts low at time zero, so its rising edges fall at odd
+    multiples of half a period.
+    """
+    outputs = (dut.CAL, dut.RSTI, dut.TSIGN, dut.TMAG, dut.READY)
+    period_ps = PERIOD_NS * 1000
+    while True:
+        await First(*(handle.value_change for handle in outputs))
+        at_edge = (get_sim_time(unit="ps") - period_ps // 2) % period_ps == 0
+        if not at_edge and str(dut.RSTN.value) != "0":
+            tally["off_edge"] += 1
+            if tally["off_edge"] <= REPORTED:
+                print(f"  output change at {get_sim_time(unit='ns')} ns, away from a CLKD edge", flush=True)
 
 
 class Run:
@@ -138,6 +156,8 @@ async def calibrations(dut):
     dut.D.value = 0
     Clock(dut.CLKD, PERIOD_NS, unit="ns").start(start_high=False)
     await FallingEdge(dut.CLKD)
+    tally = {"off_edge": 0}
+    cocotb.start_soon(watch_changes(dut, tally))
 
     failures = 0
     cases = 0
@@ -167,4 +187,6 @@ async def calibrations(dut):
               f"wrong {wrong}, completed {int(completed)}, "
               f"{time.process_time() - started:.1f} s", flush=True)
 
+    print(f"output changes away from a CLKD edge: {tally['off_edge']}", flush=True)
+    failures += tally["off_edge"]
     print(f"bench {build}: failures {failures} cases {cases}", flush=True)
