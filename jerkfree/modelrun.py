@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import os
 import re
@@ -408,11 +409,13 @@ def bench_model(env, args):
             case_measured["offset_mv"] = calibration.trim_mv(code, measured["trim_weights_mv"])
         parameters = loop_parameters(case_measured, capacitors)
         results[case] = spectrum_run(parameters, code)
-        # the judged figure is seed 1; other seeds show the scatter of one record
+        # One record scatters by about a dB with its noise seed, so the judged
+        # figure is the lowest of SEEDS records, each of RECORD samples.
         scatter = [spectrum_run(parameters, code, seed)["sndr"] for seed in range(2, SEEDS + 1)]
         results[case]["seeds"] = [results[case]["sndr"]] + scatter
         table = parameter_table(parameters, sources)
         (folder / f"model_parameters_{case}.md").write_text(table + "\n")
+        (folder / f"model_parameters_{case}.json").write_text(json.dumps(parameters, indent=1) + "\n")
         power = results[case]["power"]
         frequency = np.arange(power.size) * model.SAMPLE_RATE / RECORD
         np.savetxt(folder / f"model_spectrum_{case}.txt", np.column_stack([frequency, power]),
@@ -437,7 +440,7 @@ def bench_model(env, args):
         show(f"sndr_{case}_seed_min_db", float(np.min(results[case]["seeds"])))
     show("x1_swing_mv", max(result["x1_swing_mv"] for result in results.values()))
     show("x2_swing_mv", max(result["x2_swing_mv"] for result in results.values()))
-    show("sndr_db", min(result["sndr"] for result in results.values()))
+    show("sndr_db", min(min(result["seeds"]) for result in results.values()))
 
 
 def bench_agree(env, args):

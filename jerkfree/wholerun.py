@@ -55,6 +55,20 @@ def evaluate(expression, scope):
         raise RunError(f"cannot evaluate {expression!r}: {error}") from None
 
 
+def known_cells(netlist_text, circuits):
+    """Subcircuits of the netlist, with the helpers of each circuit file that defines one of them.
+
+    An extracted cell comes flat, so its schematic file must be dropped whole,
+    or ngspice meets the cell twice.
+    """
+    known = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    for path in sorted(Path(circuits).glob("*.spice")):
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text())}
+        if defined & known:
+            known |= defined
+    return known
+
+
 def expand(path, known, seen=()):
     """A deck with its project includes read in, less those that define a known subcircuit."""
     path = Path(path).resolve()
@@ -304,7 +318,7 @@ def main(argv=None):
             raise RunError(f"{', '.join(missing)} not set")
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        known = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
+        known = known_cells(netlist.read_text(), Path(args.deck).resolve().parent.parent / "circuit")
         body = override(join_continuations(strip_analysis(expand(args.deck, known))), args.param)
         scope = {"vdd": vdd} | parameters(body)
         scope["vdd"] = vdd

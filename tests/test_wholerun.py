@@ -271,3 +271,11 @@ def test_note_of_a_stop_leaves_ngspice_words_in_the_log(tmp_path, monkeypatch, c
     fake_run(tmp_path, monkeypatch, [12.4 * PERIOD])
     printed = capsys.readouterr().out
     assert "ended at" in printed and "too small" not in printed.lower()
+
+
+def test_known_cells_take_the_helpers_of_an_extracted_cell(tmp_path):
+    (tmp_path / "int1_sc.spice").write_text(".subckt int1_sc_inv A Y\n.ends\n.subckt int1_sc A B\n.ends\n")
+    (tmp_path / "int1.spice").write_text(".subckt int1 A B\nX1 A B int1_sc\n.ends\n")
+    known = wholerun.known_cells(".subckt INT1_SC A B\nC1 A B 1p\n.ends\n", tmp_path)
+    assert known == {"int1_sc", "int1_sc_inv"}
+    assert wholerun.known_cells(".subckt other A\n.ends\n", tmp_path) == {"other"}
