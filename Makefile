@@ -10,7 +10,7 @@ MAIN    := signoff/modulator.toml
 B       ?=
 C       ?= tt
 
-.PHONY: all deps layout extract plot demo handover test pytest signoff bench crossings clean
+.PHONY: all deps layout extract plot plots demo handover test pytest signoff bench crossings clean
 
 all: test
 
@@ -52,13 +52,17 @@ endef
 
 environment = SIGNOFF_DIR=$(1) SIGNOFF_HEADER=$(abspath $(1))/header.spice SIGNOFF_NETLIST=$(abspath $(1))/cells.spice SIGNOFF_VDD=1.2
 
-# The demo shortens the sequence to 96 cycles (8 of RSTI, search steps of 2,
-# 8 cycles after release, 64 counted), a few minutes of one thread.
-demo: deps
-	$(call setup,build/demo)
-	$(call environment,build/demo) $(RUN) --cycles 96 --param rst=8 --param step=2 \
-	  --density density_err_pct:0.375:32:64 --waveform handover.txt
-	$(PYTHON) -m jerkfree.demo build/demo/handover.txt build/demo.png --reset 8 --step 2 --settle 8 --measured 64
+# The demo runs the model bench at tt (block decks of about four minutes, then
+# the model) and draws the datasheet curves from its run folder.
+demo: deps extract
+	signoff sim $(MAIN) model --corner tt --out build/demo
+	$(PYTHON) -m jerkfree.plots build/demo/spec/model/tt build/demo --label "make demo, tt"
+
+# Datasheet curves from the model bench of a sign-off run, ff_hot being the
+# corner of the lowest SNDR.
+PLOT_RUN ?= build/signoff/modulator/spec/model/ff_hot
+plots:
+	$(PYTHON) -m jerkfree.plots $(PLOT_RUN) doc --label "$(PLOT_LABEL)"
 
 # The whole 616-cycle sequence of the handover bench, about 22 minutes of one thread.
 handover: deps

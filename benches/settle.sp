@@ -167,6 +167,9 @@ echo "error_pct = $&error_pct"
 echo "sample_err_pct = $&sample_err_pct"
 echo "vcmi_dev_mv = $&vcmi_dev_mv"
 echo "slew_v_per_us = $&slew_v_per_us"
+
+* waveform of the last cycle for the datasheet plot
+wrdata settle_wave.txt vx
 .endc
 
 .end
