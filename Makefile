@@ -10,7 +10,7 @@ MAIN    := signoff/modulator.toml
 B       ?=
 C       ?= tt
 
-.PHONY: all deps layout extract plot demo handover test pytest signoff bench crossings clean
+.PHONY: all deps layout extract plot demo handover cosim test pytest signoff bench crossings clean
 
 all: test
 
@@ -66,6 +66,16 @@ handover: deps
 	$(call environment,build/handover) $(RUN) --cycles 616 \
 	  --density density_err_pct:0.375:104:512 --waveform handover.txt
 	$(PYTHON) -m jerkfree.demo build/handover/handover.txt build/handover.png
+
+# sdm_cal runs in Icarus through d_cosim with its search shortened by its
+# parameters (steps of 36 cycles), then 128 cycles are counted after READY.
+# That is 372 cycles, about 15 minutes of one thread, and the result is
+# written to doc/cosim.md whether it passes or not.
+COSIM := --count 32 --wait 4 --reset 8 --hold 8 --margin 0 --settle 8 --measured 128
+
+cosim: deps
+	$(call setup,build/cosim)
+	$(call environment,build/cosim) $(PYTHON) -m jerkfree.cosim benches/cosim.sp $(COSIM) --doc doc/cosim.md
 
 # ------------------------------------------------------------------------------
 # measurement tests, then sign-off of every configuration
