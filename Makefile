@@ -69,9 +69,10 @@ handover: deps
 
 # sdm_cal runs in Icarus through d_cosim with its search shortened by its
 # parameters (steps of 36 cycles), then 128 cycles are counted after READY.
-# That is 372 cycles, about 15 minutes of one thread, and the result is
-# written to doc/cosim.md whether it passes or not.
-COSIM := --count 32 --wait 4 --reset 8 --hold 8 --margin 0 --settle 8 --measured 128
+# That is 372 cycles, about 18 minutes of one thread, and the result is
+# written to doc/cosim.md whether it passes or not. XSPICE would cut trtol to
+# 1, which costs 1.6 times the CPU time, so the analog benches' 7 is kept.
+COSIM := --count 32 --wait 4 --reset 8 --hold 8 --margin 0 --settle 8 --measured 128 --trtol 7
 
 cosim: deps
 	$(call setup,build/cosim)

@@ -19,11 +19,16 @@ XLR    rstn   vss  cparasitic c=10f
 * logic
 * ------------------------------------------------------------------------------
 
-* One threshold at mid-supply, so a slow edge never reads as unknown. The
-* bridges would add 1 ns each way by default, so the input side is set to
-* 10 ps and the logic's own 1 ns stands for its clock-to-output delay.
+* One threshold at mid-supply, so a slow edge never reads as unknown.
+* An input bridge event forces a time point at once, and 1 ns after CLKD or D
+* crosses that lands inside the clock generator's edges or the comparator's
+* decision. The next step then starts from mid-edge and ngspice stopped with
+* 'timestep too small' after 194 cycles. The inputs are therefore passed on
+* 100 ns late, in quiet time. The controls then change about 130 ns into phase
+* 1 in place of 30 ns, still long before phase 2, and D is sampled 1 us after
+* its decision either way.
 AIN    [clkd rstn d] [clkd_l rstn_l d_l] tologic
-.model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100n fall_delay=100n)
 
 ACAL   [clkd_l rstn_l d_l] [cal_l rsti_l tsign_l tmag5_l tmag4_l tmag3_l tmag2_l tmag1_l tmag0_l ready_l] sdmcal
 .model sdmcal d_cosim simulation="ivlng" sim_args=["sdm_cal.vvp"] delay=1n

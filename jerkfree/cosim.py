@@ -62,6 +62,7 @@ class Result:
     simulated: int = 0
     cpu_s: float = 0.0
     stop: str = ""
+    reversals: int = 0
     steps: list = field(default_factory=list)
     final_code: int = -1
     release: int = -1
@@ -180,30 +181,44 @@ def steps(outputs, bits, settings):
 # run
 # ------------------------------------------------------------------------------
 
-def run_deck(lines, length):
+def run_deck(lines, length, trtol=0):
+    """Deck text of the run. XSPICE drops trtol to 1 once an A device is
+    present, and a trtol above 0 overrides that."""
     control = [
         f".tran {GRID:.9e} {length:.9e} 0 {TMAX}",
-        # XSPICE drops trtol to 1 once an A device is present, which the
-        # whole-circuit benches never use, so their default of 7 is restored.
-        ".control", "set xtrtol=7", "save " + " ".join(f"v({node})" for node in SAVED), "run", "rusage all",
+        ".control", f"set xtrtol={trtol}" if trtol else "",
+        "save " + " ".join(f"v({node})" for node in SAVED), "run", "rusage all",
         "write run.raw", ".endc", ".end",
     ]
-    return "\n".join(lines + control) + "\n"
+    return "\n".join(lines + [line for line in control if line]) + "\n"
 
 
-def simulate(body, cycles, folder, header, netlist):
+def simulate(body, cycles, folder, header, netlist, trtol=0):
     """One analysis with no restart, since a restart would lose the logic's state."""
     lines = ["* whole modulator with sdm_cal in the loop", f'.include "{header}"', f'.include "{netlist}"', body]
-    (folder / "cosim.run.sp").write_text(run_deck(lines, (cycles + 1) * PERIOD))
+    (folder / "cosim.run.sp").write_text(run_deck(lines, (cycles + 1) * PERIOD, trtol))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "cosim.run.sp"], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / "cosim.log").write_text(log)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    reversals, log = shim_reversals(log)
     problems = wholerun.stopped(log, done.returncode)
     vectors = wholerun.read_raw(folder / "run.raw")
-    return vectors, seconds, problems[0].strip() if problems else ""
+    return vectors, seconds, problems[0].strip() if problems else "", reversals
+
+
+def shim_reversals(log):
+    """Count of the Icarus shim's time reversals, and the log without them.
+
+    The shim reports one whenever the analog solver rejects a step that a logic
+    event had already reached. VVP cannot go back, so the logic keeps its state,
+    and the comparison with the reference in every cycle shows whether that
+    mattered.
+    """
+    pattern = r"(?m)^Error: time reversal \(\S+->\S+\) in Icarus Shim VPI!\n?"
+    return len(re.findall(pattern, log)), re.sub(pattern, "", log)
 
 
 def measure(result, vectors, vdd):
@@ -270,6 +285,7 @@ def render(result):
         f"| cycles | {result.simulated} simulated of {result.planned} |",
         f"| CPU time | {result.cpu_s:.0f} s, {result.cpu_s / max(result.simulated, 1):.2f} s a cycle |",
         f"| ngspice stops | {'none' if not result.stop else result.stop} |",
+        f"| steps rejected after a logic event | {result.reversals} (time reversals of the Icarus shim) |",
         f"| run | {'failed' if failed else 'complete'}{': ' + result.error if result.error else ''} |",
         "",
         "## 2 Calibration sequence",
@@ -285,7 +301,7 @@ def render(result):
               for index, step in enumerate(result.steps, 1)]
     if not result.steps:
         lines.append("| none | | | | |")
-    ready = f"cycle {result.ready}" if result.ready >= 0 else "never"
+    ready = f"rose in cycle {result.ready}" if result.ready >= 0 else "never rose"
     expected_ready = f"cycle {result.ready_expected}" if result.ready_expected >= 0 else "never"
     compared = (f"matched the cycle reference of the logic (jerkfree.calibration) in every one of the "
                 f"{result.simulated} cycles" if not result.mismatches else
@@ -294,7 +310,7 @@ def render(result):
     final = str(result.final_code) if result.final_code >= 0 else "none"
     lines += [
         "",
-        f"The final code is {final}. READY rose in {ready} ({expected_ready} in the reference). The sampled "
+        f"The final code is {final}. READY {ready} ({expected_ready} in the reference). The sampled "
         f"CAL, RSTI, TSIGN, TMAG and READY {compared}.",
         "",
         "## 3 Hand-over",
@@ -321,6 +337,7 @@ def report_lines(result):
         "cpu_s": f"{result.cpu_s:.0f}",
         "cpu_s_per_cycle": f"{result.cpu_s / max(result.simulated, 1):.3f}",
         "stops": int(bool(result.stop)),
+        "time_reversals": result.reversals,
         "mismatches": len(result.mismatches),
         "final_code": result.final_code,
         "ready_cycle": result.ready,
@@ -344,6 +361,7 @@ def main(argv=None):
     parser.add_argument("--margin", type=int, required=True)
     parser.add_argument("--settle", type=int, default=8, help="cycles after READY before counting")
     parser.add_argument("--measured", type=int, default=128, help="cycles counted after READY")
+    parser.add_argument("--trtol", type=int, default=0, help="trtol in place of the 1 that XSPICE sets")
     parser.add_argument("--doc", default="", help="write the recorded result here as well")
     args = parser.parse_args(argv)
     command = "python3 -m jerkfree.cosim " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -363,7 +381,8 @@ def main(argv=None):
         result = Result(command, settings, planned, args.settle, args.measured, 0.5 + scope["uin"])
 
         compile_logic(folder, settings)
-        vectors, result.cpu_s, result.stop = simulate(body, planned, folder, os.environ["SIGNOFF_HEADER"], netlist)
+        vectors, result.cpu_s, result.stop, result.reversals = simulate(body, planned, folder, os.environ["SIGNOFF_HEADER"], netlist,
+                                                      args.trtol)
         measure(result, vectors, vdd)
         if result.stop:
             raise RunError(f"ngspice stopped: {result.stop}")

@@ -134,3 +134,14 @@ def test_missing_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert cosim.main(["benches/cosim.sp", "--count", "4", "--wait", "1", "--reset", "2", "--hold", "2",
                        "--margin", "0"]) == 1
+
+
+def test_shim_reversals_are_counted_not_stops():
+    log = ("Override trtol to 7 for xspice 'A' devices\n"
+           "Error: time reversal (1.3801971e-05->1.379514858e-05) in Icarus Shim VPI!\n"
+           "Error: time reversal (2.1614461e-05->2.160682343e-05) in Icarus Shim VPI!\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 0.000378935, timestep = 2.5e-20: cause unrecorded.\n")
+    count, rest = cosim.shim_reversals(log)
+    assert count == 2
+    assert "Icarus" not in rest and "Timestep too small" in rest
+    assert cosim.shim_reversals("Error: singular matrix\n") == (0, "Error: singular matrix\n")
