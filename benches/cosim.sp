@@ -19,16 +19,13 @@ XLR    rstn   vss  cparasitic c=10f
 * logic
 * ------------------------------------------------------------------------------
 
-* One threshold at mid-supply, so a slow edge never reads as unknown.
-* An input bridge event forces a time point at once, and 1 ns after CLKD or D
-* crosses that lands inside the clock generator's edges or the comparator's
-* decision. The next step then starts from mid-edge and ngspice stopped with
-* 'timestep too small' after 194 cycles. The inputs are therefore passed on
-* 100 ns late, in quiet time. The controls then change about 130 ns into phase
-* 1 in place of 30 ns, still long before phase 2, and D is sampled 1 us after
-* its decision either way.
+* With one threshold the bridge output flips between Newton iterations
+* whenever a time point lands on a crossing of CLKD or D, and the step then
+* shrinks until ngspice stops with 'timestep too small' (after 69 to 194
+* cycles). The two thresholds give x in between, which the wrapper holds at the
+* last level.
 AIN    [clkd rstn d] [clkd_l rstn_l d_l] tologic
-.model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100n fall_delay=100n)
+.model tologic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 
 ACAL   [clkd_l rstn_l d_l] [cal_l rsti_l tsign_l tmag5_l tmag4_l tmag3_l tmag2_l tmag1_l tmag0_l ready_l] sdmcal
 .model sdmcal d_cosim simulation="ivlng" sim_args=["sdm_cal.vvp"] delay=1n
@@ -37,9 +34,9 @@ AOUT   [cal_l rsti_l tsign_l tmag5_l tmag4_l tmag3_l tmag2_l tmag1_l tmag0_l rea
 +      [cals rstis tsigns tmag5s tmag4s tmag3s tmag2s tmag1s tmag0s readys] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 
-* The comparator inputs are balanced at the operating point, so D wanders
-* across the bridge threshold between Newton iterations and ngspice gives up on
-* node d_l. D and DB are held at 0 and VDD for the operating point only.
+* The comparator inputs are balanced at the operating point, and D lands on
+* either rail from one analog solve to the next, so ngspice gives up on node
+* d_l. D and DB are held at 0 and VDD for the operating point only.
 .ic v(d)=0 v(xdut.db)={vdd}
 
 * controls through 1 kOhm each, as the benches drive them

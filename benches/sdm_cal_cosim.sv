@@ -23,12 +23,36 @@ module sdm_cal_cosim #(
     output logic       READY
 );
 
+    // ---------------------------------------------------------------------------
+    // input levels
+    // ---------------------------------------------------------------------------
+
+    // The input bridges give x between their two thresholds. Each input keeps
+    // its last known level through x, as a Schmitt trigger would, because
+    // 0 to x to 1 would be two rising edges of CLKD.
+    logic clkd_level = 1'b0;
+    logic rstn_level = 1'b0;
+    logic d_level    = 1'b0;
+
+    always @(CLKD) if (CLKD === 1'b0 || CLKD === 1'b1) clkd_level = CLKD;
+    always @(RSTN) if (RSTN === 1'b0 || RSTN === 1'b1) rstn_level = RSTN;
+    always @(D)    if (D === 1'b0 || D === 1'b1)       d_level    = D;
+
     sdm_cal #(
         .COUNT_CYCLES(COUNT_CYCLES),
         .MARGIN      (MARGIN),
         .WAIT_CYCLES (WAIT_CYCLES),
         .RESET_CYCLES(RESET_CYCLES),
         .HOLD_CYCLES (HOLD_CYCLES)
-    ) calibration (.*);
+    ) calibration (
+        .CLKD (clkd_level),
+        .RSTN (rstn_level),
+        .D    (d_level),
+        .CAL  (CAL),
+        .RSTI (RSTI),
+        .TSIGN(TSIGN),
+        .TMAG (TMAG),
+        .READY(READY)
+    );
 
 endmodule

@@ -21,7 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 WRAPPER = ROOT / "benches" / "sdm_cal_cosim.sv"
 RTL = ROOT / "rtl" / "sdm_cal.sv"
 VVP = "sdm_cal.vvp"
-TMAX = "20n"
 TRIM_STEP = 0.5e-3
 # the ones-density moves by 1 over 1 V at the input
 FULL_SWING = 1.0
@@ -63,6 +62,8 @@ class Result:
     cpu_s: float = 0.0
     stop: str = ""
     reversals: int = 0
+    tmax: str = "20n"
+    trtol: int = 0
     steps: list = field(default_factory=list)
     final_code: int = -1
     release: int = -1
@@ -181,11 +182,11 @@ def steps(outputs, bits, settings):
 # run
 # ------------------------------------------------------------------------------
 
-def run_deck(lines, length, trtol=0):
+def run_deck(lines, length, tmax, trtol=0):
     """Deck text of the run. XSPICE drops trtol to 1 once an A device is
     present, and a trtol above 0 overrides that."""
     control = [
-        f".tran {GRID:.9e} {length:.9e} 0 {TMAX}",
+        f".tran {GRID:.9e} {length:.9e} 0 {tmax}",
         ".control", f"set xtrtol={trtol}" if trtol else "",
         "save " + " ".join(f"v({node})" for node in SAVED), "run", "rusage all",
         "write run.raw", ".endc", ".end",
@@ -193,10 +194,10 @@ def run_deck(lines, length, trtol=0):
     return "\n".join(lines + [line for line in control if line]) + "\n"
 
 
-def simulate(body, cycles, folder, header, netlist, trtol=0):
+def simulate(body, cycles, folder, header, netlist, tmax, trtol=0):
     """One analysis with no restart, since a restart would lose the logic's state."""
     lines = ["* whole modulator with sdm_cal in the loop", f'.include "{header}"', f'.include "{netlist}"', body]
-    (folder / "cosim.run.sp").write_text(run_deck(lines, (cycles + 1) * PERIOD, trtol))
+    (folder / "cosim.run.sp").write_text(run_deck(lines, (cycles + 1) * PERIOD, tmax, trtol))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", "cosim.run.sp"], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -278,7 +279,8 @@ def render(result):
         "|---|---|",
         f"| command | `{result.command}` |",
         "| circuit | every leaf from its schematic, benches/cosim.sp on benches/sdm_fixture.spice |",
-        "| corner | tt models, 1.2 V, 27 C, one thread |",
+        f"| corner | tt models, 1.2 V, 27 C, one thread, largest step {result.tmax}, "
+        f"trtol {result.trtol or '1 (XSPICE)'} |",
         f"| logic parameters | COUNT_CYCLES {settings.count}, WAIT_CYCLES {settings.wait}, RESET_CYCLES "
         f"{settings.reset}, HOLD_CYCLES {settings.hold}, MARGIN {settings.margin} |",
         f"| input | {result.expect - 0.5:+.3f} V differential, ones-density {result.expect:.3f} expected |",
@@ -362,6 +364,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=int, default=8, help="cycles after READY before counting")
     parser.add_argument("--measured", type=int, default=128, help="cycles counted after READY")
     parser.add_argument("--trtol", type=int, default=0, help="trtol in place of the 1 that XSPICE sets")
+    parser.add_argument("--tmax", default="20n", help="largest time step")
     parser.add_argument("--doc", default="", help="write the recorded result here as well")
     args = parser.parse_args(argv)
     command = "python3 -m jerkfree.cosim " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -378,11 +381,12 @@ def main(argv=None):
         scope = wholerun.parameters(body) | {"vdd": vdd}
         release = int(np.ceil(scope["trstn"] / PERIOD))
         _, planned = planned_cycles(release, settings, args.settle, args.measured)
-        result = Result(command, settings, planned, args.settle, args.measured, 0.5 + scope["uin"])
+        result = Result(command, settings, planned, args.settle, args.measured, 0.5 + scope["uin"],
+                        tmax=args.tmax, trtol=args.trtol)
 
         compile_logic(folder, settings)
         vectors, result.cpu_s, result.stop, result.reversals = simulate(body, planned, folder, os.environ["SIGNOFF_HEADER"], netlist,
-                                                      args.trtol)
+                                                                        args.tmax, args.trtol)
         measure(result, vectors, vdd)
         if result.stop:
             raise RunError(f"ngspice stopped: {result.stop}")
