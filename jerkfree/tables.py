@@ -73,17 +73,32 @@ def netlists(config, root="."):
     return used
 
 
-def with_netlists(rows, figures, used):
-    """Add the netlist column: the drawn cells that a row's bench took from their extraction."""
-    named = [rows[0] + " Netlist |", rows[1] + "---|"]
+# benches whose figure is not a transistor simulation of its own
+KINDS = {
+    "model": "model",
+    "cal":   "model",
+    "agree": "model and transistors",
+    "logic": "RTL in Icarus",
+    "flow":  "RTL through the OpenROAD flow",
+}
+
+
+def with_sources(rows, figures, used):
+    """Add the source column: model, RTL, schematic, or the drawn cells taken from their extraction."""
+    named = [rows[0] + " Source |", rows[1] + "---|"]
     for row, figure in zip(rows[2:], figures):
         bench = figure.split(".")[0]
         if bench not in used:
             words = ""
-        elif used[bench]:
-            words = " and ".join(used[bench]) + " extracted"
         else:
-            words = "schematic"
+            netlist = " and ".join(used[bench]) + " extracted" if used[bench] else "schematic"
+            kind = KINDS.get(bench)
+            if kind and kind.startswith("RTL"):
+                words = kind
+            elif kind:
+                words = f"{kind}, blocks with {netlist}" if used[bench] else f"{kind}, blocks from the schematic"
+            else:
+                words = netlist
         named.append(row + f" {words} |")
     return named
 
@@ -106,8 +121,8 @@ def main(argv):
         row_names = [entry["name"] for entry in settings.get("spec", [])]
         figures = [entry.get("figure", "") for entry in settings.get("spec", [])]
         rows, _ = with_pending(table.read_text(), pending_keys(pending), row_names)
-        rows = with_netlists(rows, figures, netlists(settings))
-        block = "\n".join([BEGIN, "", f"The table is signoff's own, from {run}. The netlist column names the drawn cells that a row's bench simulated from their extracted layouts; every other cell was simulated from its schematic, which signoff's status words refer to. Rows whose item stands in signoff/pending are marked.", "", *rows, "", END])
+        rows = with_sources(rows, figures, netlists(settings))
+        block = "\n".join([BEGIN, "", f"The table is signoff's own, from {run}. The source column says whether a figure comes from the model, the RTL or the transistors, and names the drawn cells that its bench simulated from their extracted layouts; every other cell was simulated from its schematic, which signoff's status words refer to. Rows whose item stands in signoff/pending are marked.", "", *rows, "", END])
         for document in documents:
             insert(document, block)
     except (OSError, ValueError) as error:

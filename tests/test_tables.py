@@ -74,14 +74,17 @@ def test_drawn_cells_found_through_includes(tmp_path):
     assert used == {"gain": ["ota1", "int1_sc"], "bias": [], "whole": ["ota1"]}
 
 
-def test_netlist_column_follows_the_figure_bench():
+def test_source_column_follows_the_figure_bench():
     rows, _ = tables.with_pending(TABLE, [], ["sndr", "ota1_gain"])
-    named = tables.with_netlists(rows, ["model.sndr_db", "ota1.dc_gain_db"], {"ota1": ["ota1", "int1_sc"]})
-    assert named[0].endswith("| Pending | Netlist |")
+    named = tables.with_sources(rows, ["model.sndr_db", "ota1.dc_gain_db"], {"ota1": ["ota1", "int1_sc"]})
+    assert named[0].endswith("| Pending | Source |")
     assert named[2].endswith(" |  |")
     assert named[3].endswith("| ota1 and int1_sc extracted |")
-    plain = tables.with_netlists(rows, ["model.sndr_db", "ota1.dc_gain_db"], {"ota1": []})
+    plain = tables.with_sources(rows, ["model.sndr_db", "ota1.dc_gain_db"], {"ota1": [], "model": ["ota1"]})
     assert plain[3].endswith("| schematic |")
+    assert plain[2].endswith("| model, blocks with ota1 extracted |")
+    logic = tables.with_sources(rows, ["logic.failures", "flow.setup_slack_ns"], {"logic": [], "flow": []})
+    assert logic[2].endswith("| RTL in Icarus |") and logic[3].endswith("| RTL through the OpenROAD flow |")
 
 
 def test_missing_deck_fails(tmp_path):
