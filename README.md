@@ -94,16 +94,16 @@ The drawn cells have a configuration of their own, signoff/int1.toml, which ende
 
 ## 3 Getting started
 
-The project needs the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45, Magic, netgen, KLayout with its Python module, Python 3 and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`), which CI prints.
+The project needs the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45, Magic, netgen, KLayout with its Python module, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`), which CI prints.
 
-The first two commands do all set-up on a fresh machine that has the PDK and the tools, including the Python packages (numpy, scipy, pytest, matplotlib):
+The first two commands do all set-up on a fresh machine that has the PDK and the tools, including the Python packages (numpy, scipy, pytest, matplotlib, cocotb):
 
 ```
-make demo     # hand-over sequence shortened to 96 cycles at tt (about 4 minutes), densities before and after hand-over, build/demo.png
-make test     # pytest of the measurement code, then signoff run on every configuration in signoff/
+make demo     # model bench at tt (block decks, then the model), spectrum, SNDR against level, noise, settling and calibration plots in build/demo
+make test     # layout and extraction, pytest of the project's code, then signoff run on every configuration in signoff/
 ```
 
-One bench at one corner runs with `make bench B=trim C=ss_cold`, and an unknown name stops with the list of valid ones. `make handover` runs the whole 616-cycle hand-over deck at tt (about 25 minutes) and writes build/handover.png. `make layout` draws ota1 and int1_sc into build/layout with Magic, and `make extract` has signoff extract ota1 and joins its parallel fingers, as `make test` does first. `make crossings` runs every bench once at the six crossings of the operating ranges, outside CI, and writes doc/crossings.md.
+One bench at one corner runs with `make bench B=trim C=ss_cold`, and an unknown name stops with the list of valid ones. `make handover` runs the whole 616-cycle hand-over deck at tt (about 25 minutes) and writes build/handover.png. `make cosim` runs the whole circuit with sdm_cal in the loop through d_cosim and records its result in doc/cosim.md. `make plots PLOT_RUN=... PLOT_LABEL=...` draws the datasheet curves from a model bench run folder. `make layout` draws ota1 and int1_sc into build/layout with Magic, and `make extract` has signoff extract ota1 and joins its parallel fingers, as `make test` does first. `make crossings` runs every bench once at the six crossings of the operating ranges, outside CI, and writes doc/crossings.md.
 
 ## 4 Contents
 
@@ -112,9 +112,11 @@ The table below lists where each part of the design lives.
 | path | contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a leaf (bias, ladder, clkgen, ota1, int1_sc, trim, ota2, int2_sc, summer, comparator) and the levels int1, int2 and sdm |
-| benches/ | plain ngspice testbenches, one for each row of the specification and for the review findings |
+| rtl/ | the calibration logic sdm_cal in SystemVerilog |
+| benches/ | plain ngspice testbenches, one for each row of the specification and for the review findings, the Icarus reset test and the d_cosim deck |
+| flow/ | configuration, constraints and timing script of the stock OpenROAD flow for sdm_cal |
 | layout/ | Magic script that draws ota1 and int1_sc from the PDK's generators, the EXTBlock step for rppd and the layout plot |
-| jerkfree/ | the project's own measurement code (whole-circuit run driver with ones-density and supply current, noise estimate, finger merge of the extracted ota1, crossing report, demo plot, results tables) |
-| tests/ | pytest of the measurement code, and the planted faults in tests/faults/ |
+| jerkfree/ | the behavioural model, the calibration reference and the project's own benches and measurements (model, agree and cal benches, logic bench, flow bench, whole-circuit run driver, noise estimate, finger merge, d_cosim run, plots, results tables) |
+| tests/ | pytest of the project's code, its cases in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (modulator.toml for the rows, int1.toml for the drawn cells), the locked limits and the pending list |
-| doc/ | datasheet, design review table, design notes and the crossing runs |
+| doc/ | datasheet, design review table, design notes, the crossing runs and the d_cosim record |

@@ -107,3 +107,22 @@ ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's 
 ## 5 Crossings
 
 `make crossings` ran every block bench and a 96-cycle whole-circuit run once at the six crossings of the ranges, and doc/crossings.md holds the result of each run. The block benches and the whole-circuit runs used the resized ota1 with the schematic int1_sc. The comparator and noise benches were run again at all six crossings after the comparator bench gained its breakpoints and the noise bench its corrected estimate, the noise runs on the extracted ota1 and int1_sc (worst 11.29 µV at ss_fastrc_cold, full trim). Every row was then met at every crossing. The first comparator runs missed at four crossings, as item 9 of section 2.3 records.
+
+## 6 Behavioural model
+
+1. Stepping warnings taken as failures. The first model bench stopped on "Dynamic gmin stepping failed" in the settle deck, although ngspice goes on after a failed gmin or source stepping. Only lines that start with "Error", a measure's "failed!" or "out of interval", "timestep too small", "no such vector", "singular matrix", "fatal" and "aborted" now void a deck.
+2. int1_sc defined twice. The extracted int1_sc is flat, while its schematic file also holds int1_sc_inv and int1_sc_nor2, so the file was not taken for a copy of a netlist cell and ngspice warned of a redefinition, keeping the first (extracted) definition. The model benches and the whole-circuit driver now drop a circuit file whole when it defines any cell of the netlist.
+3. Comparator memory. On a ±1.5 mV triangle (0.047 mV a cycle at the comparator input, tt) D repeats its last decision below 0.3 mV and alternates every cycle between 0.3 and about 0.8 mV, on both slopes. The same pattern is seen with tmax 2 ns, so it is not a step artefact. One threshold a slope cannot be read from such a record, so the comparator_offset deck reads the threshold comparator that explains the most decisions: an offset of −0.0015 mV and a hysteresis of 1.07 mV at tt with 24 of 121 decisions unexplained, and 0.20 mV with 12 unexplained at ff_hot. The cause inside the StrongARM and its latch was not traced.
+4. Tone not coherent. The first spectra built the tone over the record plus its lead, so it did not repeat over the analysed record, and a 1 kHz tone read 39 dB. The tone now repeats exactly over the 65,536 analysed samples, with the lead placed in front.
+5. Ideal loop below the linear estimate. The ideal single-bit loop gives 82.9 dB at −6 dBFS and 523 Hz, not the 88 dB of a linear quantizer of 1 V step. Its error variance is 0.14 V² and its third harmonic lies at −87.7 dBc. The in-band noise follows var(e)·π⁴/(5·OSR⁵) within 2 dB. Circuit noise dithers the harmonics away.
+6. SNDR scatter with the noise seed. One 65,536-sample record scatters by about 1 dB with its noise seed (8 seeds at ff_hot and full trim: mean 81.3 dB, lowest 80.2 dB). The judged figure sndr_db is therefore the lowest of 8 records at code 32 and at full trim, not the record of one seed.
+7. Leakage in the SNDR test. An off-bin test tone leaks −87 dBc into the band through the Blackman-Harris window, so an 80 dB test read 0.8 dB low. The test uses 70 and 64 dB on a 2¹⁹-sample record. The product tone is coherent and does not leak.
+8. x1 swing. The first integrator swings 224 mV a side at −6 dBFS (216 mV with ideal parts), above the plan's ±0.2 V a side and inside the ±0.28 V that the folded cascode is expected to swing at 1.08 V. The model prints the swings and has no swing limit. The swing was not measured against ota1's linear range on transistors.
+9. Ci1 fault. A Ci1 drawn at half size leaves the trim step and bit weights unchanged, because the trim bench divides by its own a1. The offset bench prints a1, and the project row offset_a1 (0.45 to 0.55) catches a1 = 0.986.
+10. Architecture figures. The architecture's 6.9 µV of shaped quantization noise and 83.7 dB are not reached by the model (8 to 11 µV of quantization and circuit noise together, 80.2 to 83.3 dB a record), and the 84 dB stretch is missed at every corner.
+
+## 7 Calibration logic
+
+1. sdm_cal follows its cycle reference (jerkfree/calibration.py) edge for edge. The logic bench found no disagreement in 18 calibrations, 6 of them at the product count of 16,384 cycles a step.
+2. Threshold direction. A strict comparison (N1 < threshold) was tried on a copy and gave 29,139 mismatches, because a count exactly at the threshold then drops its bit (code 31 where the search gives 32). The bench holds two cases whose count equals the threshold.
+3. The logic fault threshold_direction (a bit kept when N1 ≥ threshold) sends every case to an end of the span (code 0 or 63), and the bench counts 802,639 mismatches.
