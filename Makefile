@@ -69,10 +69,11 @@ handover: deps
 
 # sdm_cal runs in Icarus through d_cosim with its search shortened by its
 # parameters (steps of 36 cycles), then 128 cycles are counted after READY.
-# That is 372 cycles, about 18 minutes of one thread, and the result is
-# written to doc/cosim.md whether it passes or not. XSPICE would cut trtol to
-# 1, which costs 1.6 times the CPU time, so the analog benches' 7 is kept.
-COSIM := --count 32 --wait 4 --reset 8 --hold 8 --margin 0 --settle 8 --measured 128 --trtol 7
+# That is 372 cycles, about 21 minutes of one thread, and the result is
+# written to doc/cosim.md whether it passes or not. XSPICE cuts trtol to 1,
+# which costs 1.6 times the CPU time of the analog benches' 7, but with 7 every
+# run stopped with 'timestep too small' at a CLKD edge after 69 to 194 cycles.
+COSIM := --count 32 --wait 4 --reset 8 --hold 8 --margin 0 --settle 8 --measured 128
 
 cosim: deps
 	$(call setup,build/cosim)

@@ -19,11 +19,9 @@ XLR    rstn   vss  cparasitic c=10f
 * logic
 * ------------------------------------------------------------------------------
 
-* With one threshold the bridge output flips between Newton iterations
-* whenever a time point lands on a crossing of CLKD or D, and the step then
-* shrinks until ngspice stops with 'timestep too small' (after 69 to 194
-* cycles). The two thresholds give x in between, which the wrapper holds at the
-* last level.
+* Two thresholds with x between, which the wrapper holds at the last level, so
+* a time point that lands on a crossing of CLKD or D cannot make the bridge
+* flip between Newton iterations.
 AIN    [clkd rstn d] [clkd_l rstn_l d_l] tologic
 .model tologic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 
