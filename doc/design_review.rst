@@ -40,9 +40,15 @@ is listed as pending, and the part stands in ``signoff/pending``.
        sat a whole step off and the residual reached 0.67 mV.
      - 16,384 cycles a step, threshold N1 ≤ 8192 + 4, residual budget
        0.34 mV.
-     - Pending: logic bench cases at both sides of each half-step boundary
-       and the ``cal`` bench (rows ``logic_bench``, ``logic_cases``,
-       ``residual_offset``).
+     - Bench ``logic`` (cocotb on Icarus, the model in the loop) holds
+       cases 0.1 mV either side of the threshold at the product count of
+       16,384 (+3.35, +3.15, −3.15 and −3.35 mV, codes 39, 38, 26 and 25)
+       and two cases whose count equals the threshold, and compares every
+       output at every CLKD edge with the cycle reference (rows
+       ``logic_bench`` and ``logic_cases``). tests/test_modelrun.py runs
+       the model in CAL at 16,384 counts with offsets either side of each
+       bit's decision, both signs. Bench ``cal`` runs the search on the 20
+       mismatch samples of each corner (row ``residual_offset``).
    * - R3
      - serious
      - A trim bottom plate stepped in phase 2 enters with the DAC's sign.
@@ -79,8 +85,14 @@ is listed as pending, and the part stands in ``signoff/pending``.
        the first count, and an Icarus reset test saw unknown outputs.
      - RSTN input, synchronised inside the logic, and 256 cycles of RSTI
        before CAL.
-     - Pending: logic reset test (row ``logic_reset``) and a logic bench
-       case with a garbage bitstream before RSTN is released.
+     - The Icarus reset test (row ``logic_reset``) holds three copies of
+       sdm_cal with RSTN low from time zero, unknown, or high before it is
+       asserted, with D unknown or random, and counts unknown output bits
+       through assertion, 300 cycles low, 400 cycles after release and a
+       second assertion during the search. Bench ``logic`` holds RSTN low
+       for 300 cycles of random bits and of D stuck at 1 (cases
+       ``garbage_random`` and ``garbage_stuck``), and both end on the code
+       of the clean search.
    * - R7
      - serious
      - A hand-over deck holding the whole search would take about 22 hours,
@@ -89,8 +101,10 @@ is listed as pending, and the part stands in ``signoff/pending``.
        counts every phase. The search is judged on the model.
      - Bench ``handover``: 8 cycles of RSTI, 32 of CAL with a shortened
        search, 64 after release and 512 measured, 616 in all (row
-       ``handover``, at tt in CI). The search on the model and the run with
-       the logic in the loop are pending.
+       ``handover``, at tt in CI). The search is judged on the model by
+       benches ``logic`` and ``cal``. ``make cosim`` runs the whole circuit
+       with sdm_cal in the loop through d_cosim (372 cycles, search
+       shortened to 32 counts a step), recorded in doc/cosim.md.
    * - R8
      - serious
      - Eight whole-circuit runs go into each CI run, and at 1.5 times the
@@ -108,7 +122,11 @@ is listed as pending, and the part stands in ``signoff/pending``.
      - The quantization term was underestimated, so the SNDR estimate fell
        to 83.1 dB and the 84 dB stretch is not expected.
      - SNDR re-estimated and the stretch stated as not expected.
-     - Pending: bench ``model`` (rows ``sndr`` and ``sndr_stretch``).
+     - Bench ``model`` at every corner (rows ``sndr`` and
+       ``sndr_stretch``), judged on the lowest of 8 records at code 32 and
+       at full trim. The model gives less than the linear estimate (the
+       ideal single-bit loop reaches 82.9 dB a record), and the stretch is
+       missed at every corner.
    * - R10
      - serious
      - Input transmission gates at ss_cold and mid-rail have little
@@ -122,7 +140,9 @@ is listed as pending, and the part stands in ``signoff/pending``.
        falling, so a trim code could change on a connected unit.
      - The logic clocks on CLKD, a buffered copy of phase 1.
      - Benches ``trim`` and ``handover`` change every control input just
-       after CLKD rises, early in phase 1.
+       after CLKD rises, early in phase 1. Bench ``logic`` counts every
+       output change away from a rising CLKD edge while RSTN is high, and
+       the flow's constraints hold every output settled 900 ns after CLKD.
 
 2 Cases from the second review
 ==============================
@@ -152,8 +172,11 @@ written and are covered as follows.
      - The trim bench sets each TMAG bit alone for both signs, and the
        calibration model is to take the measured weights.
      - Project row ``trim_weights`` holds each measured weight within
-       0.25 step of its binary value. Passing the weights to the
-       calibration model is pending with the model.
+       0.25 step of its binary value at every corner, and rows
+       ``trim_step_samples`` and ``trim_weights_samples`` hold them on every
+       mismatch sample. Bench ``cal`` passes the 12 measured weights of each
+       sample to the model's search, which takes the weight of the sign in
+       use.
 
 3 Review of the first transistor modulator
 ==========================================
@@ -230,8 +253,8 @@ the noise estimate and the whole-circuit runs repeated at tt.
    * - L6
      - minor
      - ``make demo`` ran the 656-cycle hand-over deck, about 75 minutes.
-     - ``make demo`` runs the hand-over sequence shortened to 96 cycles
-       (8 of RSTI, search steps of 2 cycles, 64 counted), and
-       ``make handover`` runs the whole deck.
-     - ``make demo`` took 3 minutes 47 seconds at tt with five other runs on
-       the machine and printed 0.5000 in CAL and 0.3750 after hand-over.
+     - ``make demo`` runs the model bench at tt (its block decks on
+       transistors, then the model) and draws the datasheet curves, and
+       ``make handover`` runs the whole hand-over deck.
+     - The model bench took 4 minutes 20 seconds at tt, and the plots 5
+       seconds more.

@@ -77,23 +77,9 @@ def need(figures, name, bench):
     return value
 
 
-def netlist_cells(netlist):
-    """Subcircuits that the netlist defines, with the helpers of every circuit file that holds one of them.
-
-    An extracted cell comes flat, so its schematic file is dropped whole,
-    helpers included, and never defines the cell a second time.
-    """
-    known = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
-    for path in sorted((ROOT / "circuit").glob("*.spice")):
-        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text())}
-        if defined & known:
-            known |= defined
-    return known
-
-
 def deck_text(deck, header, netlist, title):
     """A block deck with the netlist's cells in place of its own includes."""
-    body = wholerun.expand(ROOT / deck, netlist_cells(netlist))
+    body = wholerun.expand(ROOT / deck, wholerun.known_cells(Path(netlist).read_text(), ROOT / "circuit"))
     return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
 
 

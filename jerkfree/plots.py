@@ -39,16 +39,13 @@ def read_parameters(path):
 
 
 def read_model_spectrum(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no spectrum")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise PlotError(f"{path}: unreadable ({error})") from None
-    if data.shape[1] != 2 or data.shape[0] < 1024 or not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0):
+        frequency, (power,) = modelrun.read_columns(path, 1)
+    except modelrun.BenchError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if frequency.size < 1024 or np.any(power < 0):
         raise PlotError(f"{path}: not a power spectrum")
-    return data[:, 0], data[:, 1]
+    return frequency, power
 
 
 def dbfs(power):

@@ -4,7 +4,7 @@
 
 jerkfree_sigmadelta is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for IHP SG13G2. It samples at 512 kHz with an oversampling ratio of 128 and reads a bridge sensor through the chip's instrumentation amplifier. The loop is the low-distortion feed-forward form with delaying integrators of gain a1 = a2 = 0.5, so the quantizer input is y = u + 4·x1 + 4·x2, the noise transfer function is (1 − z⁻¹)² and the signal transfer function is 1. The ones-density of the bitstream D is 0.5 + u/(1 V).
 
-At start-up the integrators are reset (RSTI), the sampling inputs are shorted to VCM (CAL), and the calibration logic searches the 6-bit trim code that cancels the front-end offset. After CAL is released the bitstream is handed over. The calibration logic itself is not built yet, and the hand-over testbench drives its control sequence.
+At start-up the integrators are reset (RSTI), the sampling inputs are shorted to VCM (CAL), and the calibration logic searches the 6-bit trim code that cancels the front-end offset. After CAL is released the bitstream is handed over. The calibration logic sdm_cal runs this sequence from the logic clock CLKD, and goes through the PDK's stock OpenROAD flow.
 
 ## 2 Pins
 
@@ -22,9 +22,34 @@ The top level sdm has the ports below.
 | D | output | bitstream, valid from one comparator decision to the next |
 | CLKD | output | logic clock, a buffered copy of phase 1 |
 
-## 3 Operation
+The calibration logic sdm_cal has the ports below. Every output is defined while RSTN is low.
 
-### 3.1 Timing
+| port | direction | description |
+|---|---|---|
+| CLKD | input | clock, rising early in phase 1 |
+| RSTN | input | active low, asserted asynchronously, released after two CLKD edges |
+| D | input | bitstream, sampled on the rising edge of CLKD |
+| CAL | output | 1 during the search |
+| RSTI | output | 1 while RSTN is low and for 256 cycles after the synchroniser releases |
+| TSIGN, TMAG[5:0] | output | trim code as in section 4.2, code 32 while in reset |
+| READY | output | 1 from 64 cycles after CAL falls until the next reset |
+
+## 3 Operating conditions
+
+The modulator is specified over the conditions below. Every row of section 6 is judged at the three corners given, which reach both ends of the supply and temperature ranges.
+
+| parameter | value |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| temperature | −40 to 85 C |
+| sampling rate | 512 kHz, oversampling ratio 128, signal band 2 kHz |
+| input | 0.6 V common mode, full scale ±0.5 V differential |
+| reference | VREFP 0.85 V and VREFN 0.35 V from the bench, 10 Ω with 100 nF |
+| corners | tt (1.2 V, 27 C), ss_cold (1.08 V, −40 C, worst-case passives), ff_hot (1.32 V, 85 C, best-case passives) |
+
+## 4 Operation
+
+### 4.1 Timing
 
 CLK high is phase 1. The clock generator makes two non-overlapping phases with early copies for bottom-plate sampling, complements for every transmission gate, the comparator clock PHC and CLKD.
 
@@ -35,7 +60,7 @@ CLK high is phase 1. The clock generator makes two non-overlapping phases with e
 | integration | 2 | the DAC drives the Cs1 bottom plates to VREFP or VREFN, both integrators integrate, the summer top plate is reset to VCM |
 | control update | early phase 1 | CAL, RSTI, TSIGN and TMAG change just after CLKD rises |
 
-### 3.2 Offset trim
+### 4.2 Offset trim
 
 Each active trim unit has its top plate at VCMI in phase 1 and on the summing node in phase 2. Its bottom plate moves from VCM to VTN (P side) or VTP (N side) for a positive trim. The trim code c runs from 0 to 63 and adds (c − 32) × 0.5 mV to the input.
 
@@ -45,7 +70,20 @@ Each active trim unit has its top plate at VCMI in phase 1 and on the summing no
 | 32 | 0 | 0 | 0 |
 | 0 to 31 | 1 | 32 − c | −0.5 mV × TMAG |
 
-## 4 Blocks
+### 4.3 Calibration sequence
+
+RSTN comes from the chip's power-on reset once VDD and the bias have settled. It resets sdm_cal at once and is released through two flip-flops. The logic then holds RSTI for 256 cycles and asserts CAL. It tests trim bits 5 to 0 starting from code 32. For each bit it waits 32 cycles and counts the ones of D over 16,384 cycles, and keeps the bit when the count is at most 8,196, so the search ends on the largest code whose net offset is at most +0.244 mV. CAL is then released with the final code applied, and READY is asserted 64 cycles later. The sequence is given below in rising CLKD edges after RSTN is released.
+
+| phase | edges | CAL | RSTI | code | READY |
+|---|---|---|---|---|---|
+| synchroniser and integrator reset | 1 to 258 | 0 | 1 | 32 | 0 |
+| search, 6 steps of 16,416 | 258 to 98,754 | 1 | 0 | trial | 0 |
+| hold | 98,754 to 98,818 | 0 | 0 | final | 0 |
+| ready | from 98,818 | 0 | 0 | final | 1 |
+
+A calibration takes 98,818 cycles (193.0 ms at 512 kHz).
+
+## 5 Blocks
 
 Each leaf is one hand-written subcircuit in circuit/. The table gives the main choice of each block; the sizes and their reasons are beside the devices. The ota1 current is the figure idd_ua of bench ota1 at tt in the CI run of section 5 (extracted).
 
