@@ -73,11 +73,14 @@ def netlists(config, root="."):
     return used
 
 
-# benches whose figure is not a transistor simulation of its own
-KINDS = {
-    "model": "model",
-    "cal":   "model",
-    "agree": "model and transistors",
+# figures that the model makes, and benches of the logic; every other figure
+# is simulated on transistors (the cal bench's trim deck among them)
+MODEL_FIGURES = {
+    "model.sndr_db":          "model",
+    "cal.residual_mv":        "model",
+    "agree.density_diff_pct": "model and transistors",
+}
+LOGIC_BENCHES = {
     "logic": "RTL in Icarus",
     "flow":  "RTL through the OpenROAD flow",
 }
@@ -90,12 +93,12 @@ def with_sources(rows, figures, used):
         bench = figure.split(".")[0]
         if bench not in used:
             words = ""
+        elif bench in LOGIC_BENCHES:
+            words = LOGIC_BENCHES[bench]
         else:
             netlist = " and ".join(used[bench]) + " extracted" if used[bench] else "schematic"
-            kind = KINDS.get(bench)
-            if kind and kind.startswith("RTL"):
-                words = kind
-            elif kind:
+            kind = MODEL_FIGURES.get(figure)
+            if kind:
                 words = f"{kind}, blocks with {netlist}" if used[bench] else f"{kind}, blocks from the schematic"
             else:
                 words = netlist

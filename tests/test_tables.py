@@ -83,6 +83,8 @@ def test_source_column_follows_the_figure_bench():
     plain = tables.with_sources(rows, ["model.sndr_db", "ota1.dc_gain_db"], {"ota1": [], "model": ["ota1"]})
     assert plain[3].endswith("| schematic |")
     assert plain[2].endswith("| model, blocks with ota1 extracted |")
+    cal = tables.with_sources(rows, ["cal.residual_mv", "cal.offset_before_mv"], {"cal": ["ota1"]})
+    assert cal[2].endswith("| model, blocks with ota1 extracted |") and cal[3].endswith("| ota1 extracted |")
     logic = tables.with_sources(rows, ["logic.failures", "flow.setup_slack_ns"], {"logic": [], "flow": []})
     assert logic[2].endswith("| RTL in Icarus |") and logic[3].endswith("| RTL through the OpenROAD flow |")
 
