@@ -12,8 +12,7 @@ jerkfree_sigmadelta design review table
 The plan was reviewed against the specification before any circuit existed.
 Each finding below was shown with a failing case. The table gives the case,
 its severity, the fix taken into the plan and the test or run that covers it
-in this project. A finding whose run belongs to a part that is not built yet
-is listed as pending, and the part stands in ``signoff/pending``.
+in this project.
 
 .. list-table::
    :header-rows: 1
@@ -113,10 +112,11 @@ is listed as pending, and the part stands in ``signoff/pending``.
        side by side on 8 cores.
      - The cost a cycle, first tried with a 32-cycle run at ss_cold, and the
        CPU time of each whole-circuit run are recorded in the design notes,
-       and the whole-circuit benches print ``cpu_s_per_cycle``. The budget
-       is missed (1.96 s a cycle at tt on a quiet machine, 2.55 to 2.93 s
-       in the last CI run, which took 34 minutes) and stands in the
-       pending list.
+       and the whole-circuit benches print ``cpu_s_per_cycle``. The eight
+       runs go side by side in CI. The budget is missed (1.96 s a cycle at
+       tt on a quiet machine, 3.05 to 3.44 s with the eight runs side by
+       side in the last CI run, which took 55 minutes) and stands in the
+       pending list as out of reach.
    * - R9
      - minor
      - The quantization term was underestimated, so the SNDR estimate fell
@@ -258,3 +258,53 @@ the noise estimate and the whole-circuit runs repeated at tt.
        ``make handover`` runs the whole hand-over deck.
      - The model bench took 4 minutes 20 seconds at tt, and the plots 5
        seconds more.
+
+4 Findings of the behavioural model
+===================================
+
+The model and its benches were read against the plan once they ran at every
+corner. Each case below comes from the model bench or the comparator deck of
+the CI run given in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 24 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - M1
+     - serious
+     - The plan expected 83.7 dB at code 32 from 6.9 µV of shaped
+       quantization noise. The ideal single-bit loop reaches 82.9 dB in one
+       record, and with the circuit noise one record ranges from 80.2 to
+       83.3 dB with its noise seed, so a figure from one seed can pass by
+       luck.
+     - The judged ``sndr_db`` is the lowest of 8 records at code 32 and 8
+       at full trim. No limit is eased; the margin (0.2 dB at ff_hot) is
+       stated in the datasheet.
+     - Bench ``model`` at every corner (rows ``sndr`` and
+       ``sndr_stretch``), tests of the SNDR measure and of the ideal
+       loop's in-band noise in tests/test_model.py.
+   * - M2
+     - minor
+     - The first integrator peaks at about 225 mV a side at −6 dBFS, above
+       the plan's ±0.2 V (216 mV with ideal parts).
+     - None in the circuit. The folded cascode is expected to swing
+       ±0.28 V at 1.08 V, and the whole-circuit runs at ±1/4 full scale
+       keep their densities, but the swing was not measured against
+       ota1's linear range on transistors.
+     - Bench ``model`` prints ``x1_swing_mv`` and ``x2_swing_mv`` at every
+       corner. No row holds them.
+   * - M3
+     - minor
+     - The comparator repeats its last decision for inputs below about
+       0.3 mV and alternates between 0.3 and 0.8 mV, which one threshold
+       cannot describe.
+     - The model takes the threshold and hysteresis that explain most
+       decisions of a slow triangle (1.07 mV of hysteresis at tt), and the
+       deck prints how many decisions the fit misses. The cause in the
+       latch was not traced.
+     - comparator_offset deck inside bench ``model`` at every corner.

@@ -1,6 +1,6 @@
 # jerkfree_sigmadelta design notes
 
-Each entry is a failure met while the transistor-level modulator was built and its first integrator drawn, with its cause and its fix. Figures are from ngspice runs at the corner named, of the schematic unless the entry says that the drawn cells were extracted.
+Each entry is a failure met while the modulator was built (transistors, drawn core, model and logic), with its cause and its fix. Figures are from ngspice runs at the corner named, of the schematic unless the entry says that the drawn cells were extracted.
 
 ## 1 Whole circuit
 
@@ -90,6 +90,8 @@ The trim bench runs with tmax 5 ns in place of 2 ns, because the planted fault r
 
 The hand-over deck now holds 8 cycles of RSTI and search steps of 4 cycles (616 cycles in all), and mod_dc starts counting after 16 cycles (528 in all), which saves 40 and 16 cycles. One hand-over run at tt outside CI, with other runs on the machine, took 2.84 s a cycle and 29 minutes. In the last clean-clone CI run, with ota1 and int1_sc extracted, a cycle cost 2.55 to 2.93 s. mod_dc took 23 to 26 minutes of CPU, the hand-over run 28, and the whole CI run 34 minutes, so the CPU budget and the 30 minutes that CI aims at are still missed. The run printed 192 minutes of user time over 8 cores, and the block benches (among them 60 offset and 10 trim samples) had finished after 17 minutes, so the whole-circuit runs set the length of CI.
 
+With the model built, every CI run holds eight whole-circuit runs (mod_dc and agree at three corners, handover and supply), as the plan foresaw. In the clean-clone CI run of the datasheet's section 6 they all started first and ran side by side on the 8 cores, at 3.05 to 3.44 s a cycle, so mod_dc took 27 to 30 minutes of CPU, agree 29 to 32 and handover 33. The 60 cal samples (about 2 minutes each, mostly the trim deck), the three model benches (about 5 minutes each) and the offset and trim benches could only start after them. The rows of modulator.toml took 48 minutes, its three planted faults 4.6 minutes, and the whole run 55 minutes with 391 minutes of user time. The cal bench replaced the offset bench's 60 samples and the trim bench's 10, since its trim deck gives the offset, the step and the weights of every sample, so the sample rows offset_span, offset_sigma, trim_step_samples and trim_weights_samples now hold 20 samples at every corner at no extra cost. The budget of 1.6 s a cycle and the 30 minutes of CI stay out of reach, and cpu_budget stays in signoff/pending with these figures.
+
 ## 4 Drawn core
 
 ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's generators. Every row of devices has a channel of metal3 tracks above it for the gates and one below it for sources, drains and bulk ties. Metal2 stubs drop from each terminal to its net's track, and metal4 spines on the left join the tracks of one net. The capacitors reach their tracks through metal5 tabs. Cs1 is four and Ci1 eight units of 0.625 pF a side, in a P/N checkerboard whose four groups share the array's centre, inside a ring of 20 dummies. The input pair is split into quarters (A B B A over B A A B).
@@ -115,7 +117,7 @@ ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's 
 3. Comparator memory. On a ±1.5 mV triangle (0.047 mV a cycle at the comparator input, tt) D repeats its last decision below 0.3 mV and alternates every cycle between 0.3 and about 0.8 mV, on both slopes. The same pattern is seen with tmax 2 ns, so it is not a step artefact. One threshold a slope cannot be read from such a record, so the comparator_offset deck reads the threshold comparator that explains the most decisions: an offset of −0.0015 mV and a hysteresis of 1.07 mV at tt with 24 of 121 decisions unexplained, and 0.20 mV with 12 unexplained at ff_hot. The cause inside the StrongARM and its latch was not traced.
 4. Tone not coherent. The first spectra built the tone over the record plus its lead, so it did not repeat over the analysed record, and a 1 kHz tone read 39 dB. The tone now repeats exactly over the 65,536 analysed samples, with the lead placed in front.
 5. Ideal loop below the linear estimate. The ideal single-bit loop gives 82.9 dB at −6 dBFS and 523 Hz, not the 88 dB of a linear quantizer of 1 V step. Its error variance is 0.14 V² and its third harmonic lies at −87.7 dBc. The in-band noise follows var(e)·π⁴/(5·OSR⁵) within 2 dB. Circuit noise dithers the harmonics away.
-6. SNDR scatter with the noise seed. One 65,536-sample record scatters by about 1 dB with its noise seed (8 seeds at ff_hot and full trim: mean 81.3 dB, lowest 80.2 dB). The judged figure sndr_db is therefore the lowest of 8 records at code 32 and at full trim, not the record of one seed.
+6. SNDR scatter with the noise seed. One 65,536-sample record scatters by 1 to 2 dB with its noise seed (8 seeds at ff_hot in the CI run of the datasheet: means of 81.7 and 81.3 dB at code 32 and full trim, lowest record 80.2 dB at code 32, against 82.6 and 82.1 dB for seed 1). The judged figure sndr_db is therefore the lowest of 8 records at code 32 and at full trim, not the record of one seed.
 7. Leakage in the SNDR test. An off-bin test tone leaks −87 dBc into the band through the Blackman-Harris window, so an 80 dB test read 0.8 dB low. The test uses 70 and 64 dB on a 2¹⁹-sample record. The product tone is coherent and does not leak.
 8. x1 swing. The first integrator swings 224 mV a side at −6 dBFS (216 mV with ideal parts), above the plan's ±0.2 V a side and inside the ±0.28 V that the folded cascode is expected to swing at 1.08 V. The model prints the swings and has no swing limit. The swing was not measured against ota1's linear range on transistors.
 9. Ci1 fault. A Ci1 drawn at half size leaves the trim step and bit weights unchanged, because the trim bench divides by its own a1. The offset bench prints a1, and the project row offset_a1 (0.45 to 0.55) catches a1 = 0.986.
@@ -126,3 +128,11 @@ ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's 
 1. sdm_cal follows its cycle reference (jerkfree/calibration.py) edge for edge. The logic bench found no disagreement in 18 calibrations, 6 of them at the product count of 16,384 cycles a step.
 2. Threshold direction. A strict comparison (N1 < threshold) was tried on a copy and gave 29,139 mismatches, because a count exactly at the threshold then drops its bit (code 31 where the search gives 32). The bench holds two cases whose count equals the threshold.
 3. The logic fault threshold_direction (a bit kept when N1 ≥ threshold) sends every case to an end of the span (code 0 or 63), and the bench counts 802,639 mismatches.
+
+## 8 Flow and run with the logic in the loop
+
+1. The stock flow writes a capacitance file into make's own folder at its final report, so `python3 -m jerkfree.flow` starts make from its work folder with the flow's Makefile named, and never writes into $FLOW_HOME. The flow takes about 3 minutes on two threads for 330 cells. The detailed router kept one Metal3 spacing violation between the CLKD pin and the VDD ring from iteration 3 to iteration 18 and cleared it in iteration 19. Slack is timed again on the final database one corner at a time, with OpenRCX wire R and C scaled by 1.11 at slow and 0.89 at fast, because the PDK's extraction rules hold one nominal corner.
+2. The Icarus shim of d_cosim counts VVP time in the design's own unit, and sdm_cal has no timescale, so the shim never advanced. A wrapper (benches/sdm_cal_cosim.sv) sets 1 ns.
+3. The operating point failed on the bridge node of D, because the comparator inputs are balanced at the operating point and D lands on either rail from one solve to the next. D and DB are held by .ic for the operating point only.
+4. XSPICE cuts trtol to 1 once an A device is present, which costs 1.6 times the CPU time of trtol 7 (4.99 against 3.15 s a cycle over 22 cycles). With trtol 7 every run stopped with 'timestep too small' about 29 ns after CLK rose, at the CLKD edge: after 194 cycles with one bridge threshold, 69 with 100 ns bridge delays, 151 with a 10 ns largest step, and 194 again with two thresholds. With trtol 1 both whole runs finished, so `make cosim` keeps it. With 100 ns bridge delays the shim reported six time reversals, and with 10 ps delays none.
+5. With a count of 32 cycles an idle pattern gives exactly half ones, which keeps the bit, so the shortened search in `make cosim` climbs to code 61 and the density after hand-over reads 0.3984 against 0.375 (0.3895 with the trim of code 61). The record in doc/cosim.md states this miss. The real search is judged by the logic and cal benches.
