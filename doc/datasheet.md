@@ -198,7 +198,7 @@ The model bench simulates every parameter of the loop at the corner (ota1 and ot
 | sndr_db, lowest record (dB) | 80.51 | 81.84 | 80.21 |
 | x1 and x2 peak a side (mV) | 224 and 200 | 228 and 196 | 225 and 197 |
 
-The margin to 80 dB is small. The ideal single-bit loop alone reaches 82.9 dB in one record, because its quantization error is larger than a linear quantizer's and its third harmonic lies at −87.7 dBc, so the circuit noise of 8 to 11 µVrms leaves 1 to 3 dB. The first integrator's peak of about 225 mV a side exceeds the plan's ±0.2 V, and was not checked against ota1's linear range on transistors.
+The margin to 80 dB is small. The ideal single-bit loop alone reaches 82.9 dB in one record, because its quantization error is larger than a linear quantizer's and its third harmonic lies at −87.7 dBc, so the circuit noise of 8 to 11 µVrms leaves 1 to 3 dB. The first integrator's peak of about 225 mV a side exceeds the plan's ±0.2 V, and was not checked against ota1's linear range on transistors. The recovery from an input beyond full scale, which the plan asks the model to show, was not run, and the model has no swing limit that would show it.
 
 ### 6.3 Offset and calibration
 
