@@ -256,8 +256,9 @@ the noise estimate and the whole-circuit runs repeated at tt.
      - ``make demo`` runs the model bench at tt (its block decks on
        transistors, then the model) and draws the datasheet curves, and
        ``make handover`` runs the whole hand-over deck.
-     - The model bench took 4 minutes 20 seconds at tt, and the plots 5
-       seconds more.
+     - ``make demo`` took 5 minutes 39 seconds on a clean build folder
+       (layout, extraction, the model bench at tt and the plots), with a
+       CI run on the machine.
 
 4 Findings of the behavioural model
 ===================================

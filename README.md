@@ -98,7 +98,7 @@ The project needs the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45, Magic, netgen, 
 The first two commands do all set-up on a fresh machine that has the PDK and the tools, including the Python packages (numpy, scipy, pytest, matplotlib, cocotb):
 
 ```
-make demo     # model bench at tt (block decks, then the model), spectrum, SNDR against level, noise, settling and calibration plots in build/demo
+make demo     # model bench at tt (block decks, then the model, about 6 minutes), spectrum, SNDR against level, noise, settling and calibration plots in build/demo
 make test     # layout and extraction, pytest of the project's code, then signoff run on every configuration in signoff/
 ```
 
