@@ -371,12 +371,7 @@ def main(argv=None):
     settings = Settings(args.count, args.wait, args.reset, args.hold, args.margin)
     result = None
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
-        if missing:
-            raise RunError(f"{', '.join(missing)} not set")
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        known = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
+        folder, vdd, netlist, known = wholerun.environment(args.deck)
         body = wholerun.join_continuations(wholerun.strip_analysis(wholerun.expand(args.deck, known)))
         scope = wholerun.parameters(body) | {"vdd": vdd}
         release = int(np.ceil(scope["trstn"] / PERIOD))

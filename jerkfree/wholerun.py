@@ -300,6 +300,17 @@ def simulate(body, cycles, folder, header, netlist, scope):
     return joined, seconds, stops
 
 
+def environment(deck):
+    """Run folder, supply, netlist and the cells it defines, from signoff's variables."""
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} not set")
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    known = known_cells(netlist.read_text(), Path(deck).resolve().parent.parent / "circuit")
+    return folder, vdd, netlist, known
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jerkfree.wholerun")
     parser.add_argument("deck")
@@ -313,12 +324,7 @@ def main(argv=None):
     parser.add_argument("--waveform", default="", help="write cycle, bit and x1 to this file in the run folder")
     args = parser.parse_args(argv)
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
-        if missing:
-            raise RunError(f"{', '.join(missing)} not set")
-        folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        known = known_cells(netlist.read_text(), Path(args.deck).resolve().parent.parent / "circuit")
+        folder, vdd, netlist, known = environment(args.deck)
         body = override(join_continuations(strip_analysis(expand(args.deck, known))), args.param)
         scope = {"vdd": vdd} | parameters(body)
         scope["vdd"] = vdd
