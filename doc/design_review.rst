@@ -309,3 +309,15 @@ the CI run given in the datasheet.
        deck prints how many decisions the fit misses. The cause in the
        latch was not traced.
      - comparator_offset deck inside bench ``model`` at every corner.
+   * - M4
+     - minor
+     - Read after the CI run at the operating point of the ota1 deck
+       (outputs at 0.600 V), the NMOS sinks and CMC devices of ota1 sit 13
+       to 29 mV below their saturation voltage at every corner, and the
+       NMOS cascodes 47 mV below at ff_hot, on fold nodes of 0.26 to
+       0.31 V.
+     - None yet. A higher VCN with wider sinks would give the stack its
+       margin, but every ota1-based run would have to be repeated. No row
+       fails (gain 70.6 dB at worst).
+     - Bench ``ota1`` (rows ``ota1_gain`` and ``ota1_pm``) at every corner.
+       The device table is in the design notes, section 2.1.
