@@ -80,7 +80,7 @@ The table is signoff's own, from the clean-clone run of `make test` on commit 31
 
 <!-- results end -->
 
-A second clean-clone run on commit 699adf3, the last that changes code (later commits change only documents), ended SIGNOFF PASS for both configurations with the same table, in 54 minutes 56 seconds.
+Two more clean-clone runs, on commit 699adf3 and on commit d55d94b (the last that changes code; later commits change only documents), ended SIGNOFF PASS for both configurations with the same table, in 54 minutes 56 seconds and 54 minutes 6 seconds.
 
 Every row was met, the verdict of both configurations was SIGNOFF PASS, and the stretch row sndr_stretch is missed (80.2 dB at worst, model at ff_hot, against 84). The margin of sndr is small: the judged figure is the lowest of 16 records of 65,536 samples, and the means of 8 records lie at 81.3 to 83.0 dB. All four planted faults were caught: the trim polarity slip (trim_step), Ci1 drawn at half size (offset_a1), the search threshold compared the wrong way in sdm_cal (logic_bench), and, in signoff/int1.toml, a Cs1 unit wired to the other side's summing node (LVS).
 

@@ -165,7 +165,7 @@ The table is signoff's own, from the clean-clone run of `make test` on commit 31
 
 <!-- results end -->
 
-A second clean-clone run on commit 699adf3, the last that changes code (later commits change only documents), ended SIGNOFF PASS for both configurations with the same table, in 54 minutes 56 seconds.
+Two more clean-clone runs, on commit 699adf3 and on commit d55d94b (the last that changes code; later commits change only documents), ended SIGNOFF PASS for both configurations with the same table, in 54 minutes 56 seconds and 54 minutes 6 seconds.
 
 Every row above was met in that run, and all three planted faults of modulator.toml were caught: the trim polarity slip (trim step −0.492 mV at every corner), Ci1 drawn at half size (a1 of 0.980 to 0.986 in the offset bench) and the threshold compared the wrong way in sdm_cal (802,639 mismatches in the logic bench). The stretch row sndr_stretch is missed at every corner (80.2 to 81.8 dB against 84), as the plan expected. The whole run took 55 minutes, over the 30 minutes that CI aims at (design notes, section 3).
 
