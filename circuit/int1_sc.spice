@@ -32,10 +32,10 @@ XCSP_0 TOPP  BOTP  cap_cmim w=20.36u l=20.36u $ Cs1, 4 units of 0.625 pF in the 
 XCSP_1 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
 XCSP_2 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
 XCSP_3 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
-XMP1   BOTP  GIN   INP   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u $ input gate
-XMP2   BOTP  GINB  INP   VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
-XMP3   BOTP  GCAL  VCM   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XMP4   BOTP  GCALB VCM   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XMP1   BOTP  GIN   INP   VSS  sg13_lv_nmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u $ input gate, 4x the first cut for 17 bits at mid-rail at ss_cold
+XMP2   BOTP  GINB  INP   VDD  sg13_lv_pmos w=16u   l=0.13u ng=2  as=5.44p  ad=3.04p  ps=33.36u  pd=16.76u
+XMP3   BOTP  GCAL  VCM   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u $ CAL short, VCM is mid-rail too
+XMP4   BOTP  GCALB VCM   VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
 XMP5   TOPP  PH1E  VCMI  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMP6   TOPP  PH2E  SUMP  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP7   DACP  DB    VREFP VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u $ VREFP for D = 1
@@ -44,14 +44,22 @@ XMP9   BOTP  PH2   DACP  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.
 XMP10  BOTP  PH2B  DACP  VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
 
 * integrating capacitor and reset, P side
-XCIP_0 SUMP  OUTP  cap_cmim w=20.36u l=20.36u $ Ci1, 8 units
-XCIP_1 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
-XCIP_2 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
-XCIP_3 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
-XCIP_4 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
-XCIP_5 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
-XCIP_6 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
-XCIP_7 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_0  SUMP  OUTP  cap_cmim w=20.36u l=20.36u $ Ci1, 16 units, a1 = 1/4 halves x1 for swing at 1.08 V
+XCIP_1  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_2  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_3  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_4  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_5  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_6  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_7  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_8  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_9  SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_10 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_11 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_12 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_13 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_14 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
+XCIP_15 SUMP  OUTP  cap_cmim w=20.36u l=20.36u
 XMP11  SUMP  RSTX  VCMI  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMP12  OUTP  RSTX  VCM   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP13  OUTP  RSTB  VCM   VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
@@ -70,10 +78,10 @@ XCSN_0 TOPN  BOTN  cap_cmim w=20.36u l=20.36u
 XCSN_1 TOPN  BOTN  cap_cmim w=20.36u l=20.36u
 XCSN_2 TOPN  BOTN  cap_cmim w=20.36u l=20.36u
 XCSN_3 TOPN  BOTN  cap_cmim w=20.36u l=20.36u
-XMN1   BOTN  GIN   INN   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMN2   BOTN  GINB  INN   VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
-XMN3   BOTN  GCAL  VCM   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-XMN4   BOTN  GCALB VCM   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XMN1   BOTN  GIN   INN   VSS  sg13_lv_nmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
+XMN2   BOTN  GINB  INN   VDD  sg13_lv_pmos w=16u   l=0.13u ng=2  as=5.44p  ad=3.04p  ps=33.36u  pd=16.76u
+XMN3   BOTN  GCAL  VCM   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
+XMN4   BOTN  GCALB VCM   VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
 XMN5   TOPN  PH1E  VCMI  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMN6   TOPN  PH2E  SUMN  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMN7   DACN  D     VREFP VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u $ VREFP for D = 0
@@ -82,14 +90,22 @@ XMN9   BOTN  PH2   DACN  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.
 XMN10  BOTN  PH2B  DACN  VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
 
 * integrating capacitor and reset, N side
-XCIN_0 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
-XCIN_1 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
-XCIN_2 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
-XCIN_3 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
-XCIN_4 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
-XCIN_5 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
-XCIN_6 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
-XCIN_7 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_0  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_1  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_2  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_3  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_4  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_5  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_6  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_7  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_8  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_9  SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_10 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_11 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_12 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_13 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_14 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
+XCIN_15 SUMN  OUTN  cap_cmim w=20.36u l=20.36u
 XMN11  SUMN  RSTX  VCMI  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMN12  OUTN  RSTX  VCM   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMN13  OUTN  RSTB  VCM   VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
