@@ -53,10 +53,14 @@ XM34  crcn   PH2    CMC    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.
 * capacitors, 250 fF units
 XC1    topp   platep cap_cmim w=12.86u l=12.86u $ Cs2
 XC2    topn   platen cap_cmim w=12.86u l=12.86u
-XC3    SUMP   OUTP   cap_cmim w=12.86u l=12.86u $ Ci2, two units
+XC3    SUMP   OUTP   cap_cmim w=12.86u l=12.86u $ Ci2, four units, a2 = 1/4 keeps x2 near 0.22 V a side at -0.5 dBFS
 XC4    SUMP   OUTP   cap_cmim w=12.86u l=12.86u
+XC11   SUMP   OUTP   cap_cmim w=12.86u l=12.86u
+XC12   SUMP   OUTP   cap_cmim w=12.86u l=12.86u
 XC5    SUMN   OUTN   cap_cmim w=12.86u l=12.86u
 XC6    SUMN   OUTN   cap_cmim w=12.86u l=12.86u
+XC13   SUMN   OUTN   cap_cmim w=12.86u l=12.86u
+XC14   SUMN   OUTN   cap_cmim w=12.86u l=12.86u
 
 * Cc is 100 fF so that the CMC divider stays near 0.9 against the gate and wire
 * load of CMC. Cr is half of Cc, so a common-mode error shrinks by about a third
