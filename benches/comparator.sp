@@ -1,16 +1,18 @@
 * ------------------------------------------------------------------------------
-* comparator.sp    comparator decision time on a 1 mV input
+* comparator.sp    comparator decisions at 1 mV and on a slow ramp
 * ------------------------------------------------------------------------------
 
 .include ../circuit/clkgen.spice
+.include ../circuit/summer.spice
 .include ../circuit/comparator.spice
 
-.param period=1953.125n
+.param period=1953.125n turn=1553.125n level=0.5m ramp=2m rise=64
+.param start={turn + 7*period}
 
-* No tolerance option, and the 20 ns step limit and breakpoints of the
-* whole-circuit decks. Without the breakpoints the solver steps past the
-* regeneration at the fast and hot crossings and inverts 1 mV decisions.
-.option itl4=1000
+* reltol 1e-4, because at the default 1e-3 ngspice steps through the
+* regeneration in about one time constant and gets sub-mV decisions wrong.
+* The 20 ns step limit and the breakpoints are those of the whole-circuit decks.
+.option reltol=1e-4 itl4=1000
 
 * ------------------------------------------------------------------------------
 * supplies, clock and common mode
@@ -46,38 +48,38 @@ RBD8 bd8 0 1meg
 XCG vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc clkd clkgen
 
 * ------------------------------------------------------------------------------
-* input, +1 mV and -1 mV in alternate cycles
+* input, +1 mV and -1 mV in alternate cycles, then a slow ramp
 * ------------------------------------------------------------------------------
 
-* The sign changes in the middle of phase 2, while the sampling gates are off.
-VDP inp_src vcm_src PULSE( 0.5m -0.5m 1553.125n 2n 2n 1951.125n 3906.25n)
-VDN inn_src vcm_src PULSE(-0.5m  0.5m 1553.125n 2n 2n 1951.125n 3906.25n)
+* Cycles 0 to 6 alternate. The ramp rises from -ramp to +ramp over rise cycles
+* from cycle 8 and falls back as slowly, so the last 2*rise decisions hold the
+* ramp alone. Every change of sign or slope falls in the middle of phase 2.
+VDP inp_src vcm_src PWL(0 {level} {turn} {level} {turn + 2n} {-level}
++ {turn + period} {-level} {turn + period + 2n} {level}
++ {turn + 2*period} {level} {turn + 2*period + 2n} {-level}
++ {turn + 3*period} {-level} {turn + 3*period + 2n} {level}
++ {turn + 4*period} {level} {turn + 4*period + 2n} {-level}
++ {turn + 5*period} {-level} {turn + 5*period + 2n} {level}
++ {turn + 6*period} {level} {turn + 6*period + 2n} {-ramp/2}
++ {start} {-ramp/2} {start + rise*period} {ramp/2} {start + 2*rise*period} {-ramp/2})
+VDN inn_src vcm_src PWL(0 {-level} {turn} {-level} {turn + 2n} {level}
++ {turn + period} {level} {turn + period + 2n} {-level}
++ {turn + 2*period} {-level} {turn + 2*period + 2n} {level}
++ {turn + 3*period} {level} {turn + 3*period + 2n} {-level}
++ {turn + 4*period} {-level} {turn + 4*period + 2n} {level}
++ {turn + 5*period} {level} {turn + 5*period + 2n} {-level}
++ {turn + 6*period} {-level} {turn + 6*period + 2n} {ramp/2}
++ {start} {ramp/2} {start + rise*period} {-ramp/2} {start + 2*rise*period} {ramp/2})
 RINP inp_src inp 1k
 RINN inn_src inn 1k
 
 * ------------------------------------------------------------------------------
-* summer stand-in, 540 fF a side on a floating top plate
+* summer, every input plate of a side on the signal
 * ------------------------------------------------------------------------------
 
-XCSP yp bot_p cap_cmim w=18.97u l=18.97u $ 540 fF
-XCSN yn bot_n cap_cmim w=18.97u l=18.97u
-
-* bottom plates on the input in phase 1, on VCM in phase 2
-XMP1 bot_p ph1  inp 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMP2 bot_p ph1b inp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMP3 bot_p ph2  vcm 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMP4 bot_p ph2b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMN1 bot_n ph1  inn 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMN2 bot_n ph1b inn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMN3 bot_n ph2  vcm 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMN4 bot_n ph2b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* top plates reset to VCM on PH2E
-XMRP yp ph2e vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMRN yn ph2e vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-XCW1 yp 0 cparasitic c=10f $ 100 um from the summer
-XCW2 yn 0 cparasitic c=10f
+* All 25 units of a side move together, so yp - yn follows the input almost
+* one to one while the top plates carry their loop load.
+XSUM vdd 0 inp inn inp inn inp inn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb yp yn summer
 
 * ------------------------------------------------------------------------------
 * comparator and its load
@@ -97,10 +99,13 @@ XCW4 db 0 cparasitic c=20f
 * analysis
 * ------------------------------------------------------------------------------
 
+.tran 0.1n {start + 2*rise*period + 400n} 0 20n
+.save phc d db yp yn vddc#branch
+
 .control
 * meas results go to /dev/null, so the log carries only the figures
-save phc d db yp yn vddc#branch
-tran 0.1n 13.9u 0 20n
+set num_threads=1
+run
 rusage all
 let half = 0.5 * vecmax(v(d))
 
@@ -130,13 +135,14 @@ foreach k 2 4 6
   let wrong = wrong + (dk gt half)
 end
 
-* toggles of D after the cycle 0 decision, one a decision unless D flips
+* toggles of D from the cycle 0 decision to the end of cycle 6
 meas tran tfirst when v(phc)=$&half rise=1 > /dev/null
+meas tran tlast when v(phc)=$&half rise=8 > /dev/null
 let tfrom = tfirst + 40n
 let dhigh = v(d) gt half
 let npts = length(dhigh)
-let late = time[1,npts-1] gt tfrom
-let toggles = mean(abs(dhigh[1,npts-1] - dhigh[0,npts-2]) * late) * (npts - 1)
+let within = (time[1,npts-1] gt tfrom) * (time[1,npts-1] lt tlast)
+let toggles = mean(abs(dhigh[1,npts-1] - dhigh[0,npts-2]) * within) * (npts - 1)
 
 * whole cycles 1 to 6
 meas tran iavg avg vddc#branch from=2053.125n to=13771.875n > /dev/null
@@ -146,6 +152,10 @@ echo "decide_ns = $&decide_ns"
 echo "wrong = $&wrong"
 echo "toggles = $&toggles"
 echo "idd_ua = $&idd_ua"
+
+* python3 -m jerkfree.comparator fits the threshold to the ramp decisions
+let ydiff = v(yp) - v(yn)
+wrdata comparator_ramp.txt v(phc) v(d) ydiff
 .endc
 
 .end

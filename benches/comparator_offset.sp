@@ -3,14 +3,15 @@
 * ------------------------------------------------------------------------------
 
 .include ../circuit/clkgen.spice
+.include ../circuit/summer.spice
 .include ../circuit/comparator.spice
 
 .param period=1953.125n ramp=1.5m cycles=60 tramp={1553.125n}
 
-* No tolerance option, and the 20 ns step limit and breakpoints of the
-* whole-circuit decks. Without the breakpoints the solver steps past the
-* regeneration at the fast and hot crossings and inverts 1 mV decisions.
-.option itl4=1000
+* reltol 1e-4, because at the default 1e-3 ngspice steps through the
+* regeneration in about one time constant and gets sub-mV decisions wrong.
+* The 20 ns step limit and the breakpoints are those of the whole-circuit decks.
+.option reltol=1e-4 itl4=1000
 
 * ------------------------------------------------------------------------------
 * supplies, clock and common mode
@@ -50,7 +51,7 @@ XCG vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc clkd clkgen
 * ------------------------------------------------------------------------------
 
 * Sampled once a cycle, the triangle becomes a staircase of 2*ramp/cycles at
-* the source (0.05 mV), which the summer stand-in attenuates a little. The
+* the source (0.05 mV), which the summer attenuates by about 1 %. The
 * turns fall in the middle of phase 2, while the sampling gates are off.
 VDP inp_src vcm_src PWL(0 {-ramp/2} {tramp} {-ramp/2} {tramp + cycles*period} {ramp/2}
 +                       {tramp + 2*cycles*period} {-ramp/2})
@@ -60,28 +61,12 @@ RINP inp_src inp 1k
 RINN inn_src inn 1k
 
 * ------------------------------------------------------------------------------
-* summer stand-in, 540 fF a side on a floating top plate
+* summer, every input plate of a side on the signal
 * ------------------------------------------------------------------------------
 
-XCSP yp bot_p cap_cmim w=18.97u l=18.97u $ 540 fF
-XCSN yn bot_n cap_cmim w=18.97u l=18.97u
-
-* bottom plates on the input in phase 1, on VCM in phase 2
-XMP1 bot_p ph1  inp 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMP2 bot_p ph1b inp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMP3 bot_p ph2  vcm 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMP4 bot_p ph2b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMN1 bot_n ph1  inn 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMN2 bot_n ph1b inn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMN3 bot_n ph2  vcm 0   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMN4 bot_n ph2b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* top plates reset to VCM on PH2E
-XMRP yp ph2e vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMRN yn ph2e vcm 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-XCW1 yp 0 cparasitic c=10f $ 100 um from the summer
-XCW2 yn 0 cparasitic c=10f
+* All 25 units of a side move together, so yp - yn follows the input almost
+* one to one while the top plates carry their loop load.
+XSUM vdd 0 inp inn inp inn inp inn vcm ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb yp yn summer
 
 * ------------------------------------------------------------------------------
 * comparator and its load
@@ -107,6 +92,7 @@ XCW4 db 0 cparasitic c=20f
 .save phc d yp yn
 
 .control
+set num_threads=1
 run
 rusage all
 let ydiff = v(yp) - v(yn)

@@ -61,25 +61,25 @@ PARAMETERS = {
 POSITIVE = {"cs1_pf", "ci1_pf", "cs2_pf", "ci2_pf", "summer_u_pf", "summer_x1_pf", "summer_x2_pf",
             "summer_total_pf", "ota1_gain_db", "ota1_crossover_mhz", "ota1_slew_v_per_us",
             "ota2_gain_db", "ota2_crossover_mhz", "integrate_ns", "reference_v", "a1"}
-NOT_NEGATIVE = {"cp1_pf", "cp2_pf", "comparator_hysteresis_mv", "noise_white_uvrms", "noise_flicker_uvrms"}
+NOT_NEGATIVE = {"cp1_pf", "cp2_pf", "noise_white_uvrms", "noise_flicker_uvrms"}
 
 
 def ideal_parameters():
     """Every parameter of the loop of the plan, with no error."""
     binary = [0.5 * 2 ** bit for bit in range(calibration.BITS)]
     return {
-        "a1": 0.5,
+        "a1": 0.25,
         "cs1_pf": 2.5,
-        "ci1_pf": 5.0,
+        "ci1_pf": 10.0,
         "cp1_pf": 0.0,
         "trim_units_pf": [0.0278 * 2 ** bit for bit in range(calibration.BITS)],
         "cs2_pf": 0.25,
-        "ci2_pf": 0.5,
+        "ci2_pf": 1.0,
         "cp2_pf": 0.0,
         "summer_u_pf": 0.06,
-        "summer_x1_pf": 0.24,
-        "summer_x2_pf": 0.24,
-        "summer_total_pf": 0.54,
+        "summer_x1_pf": 0.48,
+        "summer_x2_pf": 0.96,
+        "summer_total_pf": 1.5,
         "ota1_gain_db": math.inf,
         "ota1_crossover_mhz": math.inf,
         "ota1_slew_v_per_us": math.inf,

@@ -37,6 +37,9 @@ RECORD    = 1 << 16
 LEAD      = 1024
 SEEDS     = 8
 
+# levels of the integrator peak search, dBFS
+PEAK_LEVELS = (-6.0, -5.0, -4.0, -3.0, -2.0, -1.0, -0.5)
+
 # whole circuit at +1/4 full scale, as the mod_dc bench counts it
 AGREE_INPUT  = 0.125
 AGREE_CYCLES = 528
@@ -141,22 +144,29 @@ def threshold(inputs, bits):
 
     Every pair on a grid of half the input step is played through the record,
     each decision moving the next threshold by half the hysteresis, and the
-    centre of the pairs with the fewest misses is taken. Returns (offset,
-    hysteresis, misses). The input must rise to one peak and fall back, and
-    each slope must hold both decisions.
+    centre of the pairs with the fewest misses is taken. The hysteresis is the
+    rising threshold minus the falling one, and it is negative for a memory
+    that favours the other decision. Returns (offset, hysteresis, misses). The
+    input must rise to one peak and fall back, or fall to one trough and rise,
+    and each slope must hold both decisions.
     """
     inputs, bits = np.asarray(inputs, dtype=float), np.asarray(bits)
-    if inputs.size != bits.size or inputs.size < 4:
+    if inputs.ndim != 1 or inputs.size != bits.size or inputs.size < 4:
         raise BenchError("inputs and decisions do not pair up")
-    peak = int(np.argmax(inputs))
-    if not (np.all(np.diff(inputs[:peak + 1]) > 0) and np.all(np.diff(inputs[peak:]) < 0)) or peak in (0, inputs.size - 1):
+    if not np.all(np.isfinite(inputs)) or not np.all((bits == 0) | (bits == 1)):
+        raise BenchError("inputs must be finite and decisions 0 or 1")
+    turn = int(np.argmax(inputs)) if inputs[1] > inputs[0] else int(np.argmin(inputs))
+    slopes = (np.diff(inputs[:turn + 1]), np.diff(inputs[turn:]))
+    if turn in (0, inputs.size - 1) or not (np.all(slopes[0] * slopes[0][0] > 0) and np.all(slopes[1] * slopes[0][0] < 0)):
         raise BenchError("the input is not one rise and one fall")
-    for part in (bits[:peak + 1], bits[peak:]):
+    for part in (bits[:turn + 1], bits[turn:]):
         if part.min() == part.max():
             raise BenchError("D never changes on one slope of the triangle")
+
     step = float(np.median(np.abs(np.diff(inputs)))) / 2
     low, high = inputs.min(), inputs.max()
-    offsets, widths = np.meshgrid(np.arange(low, high + step / 2, step), np.arange(0.0, high - low + step / 2, step))
+    reach = int(np.ceil((high - low) / step))
+    offsets, widths = np.meshgrid(np.arange(low, high + step / 2, step), step * np.arange(-reach, reach + 1))
     offsets, widths = offsets.ravel(), widths.ravel()
     last = np.zeros(offsets.size, dtype=bool)
     misses = np.zeros(offsets.size, dtype=int)
@@ -306,6 +316,22 @@ def spectrum_run(parameters, code, seed=model.SEED):
     }
 
 
+def peak_swings(parameters, code, levels=PEAK_LEVELS):
+    """Largest x1 and x2 a side in mV over one record of the tone at each level, and the level of each."""
+    tone = model.coherent_bin(TONE_HZ, RECORD)
+    peaks = {"x1": (0.0, None), "x2": (0.0, None)}
+    for level in levels:
+        modulator = model.Modulator(parameters)
+        modulator.code = code
+        amplitude = parameters["reference_v"] * 10 ** (level / 20)
+        _, x1, x2 = modulator.run(model.sine(amplitude, tone, RECORD, LEAD))
+        for name, swing in (("x1", x1), ("x2", x2)):
+            peak = 500 * float(np.max(np.abs(swing[LEAD:])))
+            if peak > peaks[name][0]:
+                peaks[name] = (peak, level)
+    return peaks
+
+
 def dc_density(parameters, level, cycles, skip, count, reset_cycles=RESET_CYCLES):
     """Ones-density of the noiseless model over count cycles after skip, RSTI for the first cycles."""
     if skip + count > cycles:
@@ -395,6 +421,7 @@ def bench_model(env, args):
             case_measured["offset_mv"] = calibration.trim_mv(code, measured["trim_weights_mv"])
         parameters = loop_parameters(case_measured, capacitors)
         results[case] = spectrum_run(parameters, code)
+        results[case]["peaks"] = peak_swings(parameters, code)
         # One record scatters by about a dB with its noise seed, so the judged
         # figure is the lowest of SEEDS records, each of RECORD samples.
         scatter = [spectrum_run(parameters, code, seed)["sndr"] for seed in range(2, SEEDS + 1)]
@@ -426,6 +453,12 @@ def bench_model(env, args):
         show(f"sndr_{case}_seed_min_db", float(np.min(results[case]["seeds"])))
     show("x1_swing_mv", max(result["x1_swing_mv"] for result in results.values()))
     show("x2_swing_mv", max(result["x2_swing_mv"] for result in results.values()))
+    for name in ("x1", "x2"):
+        peak, level, case = max((result["peaks"][name] + (case,) for case, result in results.items()),
+                                key=lambda item: item[0])
+        print(f"note: largest {name} a side from {PEAK_LEVELS[0]:g} to {PEAK_LEVELS[-1]:g} dBFS is at "
+              f"{level:g} dBFS, {case}")
+        show(f"{name}_peak_mv", peak)
     show("sndr_db", min(min(result["seeds"]) for result in results.values()))
 
 

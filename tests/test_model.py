@@ -37,7 +37,7 @@ def test_ideal_noise_follows_the_second_order_ntf(frequency):
     x1_before = np.concatenate([[0.0], x1[:-1]])
     x2_before = np.concatenate([[0.0], x2[:-1]])
     output = model.bits_to_volts(bits, 0.5)
-    error = (output - (inputs + 4 * x1_before + 4 * x2_before))[LEAD:]
+    error = (output - (inputs + 8 * x1_before + 16 * x2_before))[LEAD:]
     textbook = error.var() * math.pi ** 4 / (5 * model.OSR ** 5)
 
     power = model.power_spectrum(output[LEAD:])
@@ -90,12 +90,12 @@ def test_finite_gain_pole_and_gain():
 def test_finite_gain_leaks_the_second_integrator():
     parameters = ideal_parameters() | {"ota2_gain_db": 40.0}
     modulator = Modulator(parameters)
-    pole, gain = model.leaky_integrator(40.0, 0.25, 0.5, 0.0)
+    pole, gain = model.leaky_integrator(40.0, 0.25, 1.0, 0.0)
     modulator.x1, modulator.x2 = 0.1, 0.2
     modulator.cal = 1
     modulator.step(0.0)
     assert modulator.x2 == pytest.approx(pole * 0.2 + gain * 0.1, rel=1e-12)
-    assert 1 - pole == pytest.approx(0.5 / 100, rel=0.02)
+    assert 1 - pole == pytest.approx(0.25 / 100, rel=0.02)
 
 
 def test_linear_settling():
@@ -116,24 +116,38 @@ def test_slow_integrator_loses_part_of_each_step():
     modulator = Modulator(parameters)
     modulator.step(0.1)
     tau = 1 / (2 * math.pi * 1e6)
-    assert modulator.x1 == pytest.approx(0.5 * (0.1 - 0.5) * (1 - math.exp(-949.5e-9 / tau)))
+    assert modulator.x1 == pytest.approx(0.25 * (0.1 - 0.5) * (1 - math.exp(-949.5e-9 / tau)))
 
 
 def test_comparator_offset_is_referred_through_the_summer():
-    # y at the comparator is u·60/540 from reset, so 1 mV there needs 9 mV at u
+    # y at the comparator is u·60/1500 from reset, so 1 mV there needs 25 mV at u
     parameters = ideal_parameters() | {"comparator_offset_mv": 1.0}
-    assert Modulator(parameters).step(0.0085) == 0
-    assert Modulator(parameters).step(0.0095) == 1
+    assert Modulator(parameters).step(0.0240) == 0
+    assert Modulator(parameters).step(0.0260) == 1
 
 
 def test_hysteresis_follows_the_last_decision():
     parameters = ideal_parameters() | {"comparator_hysteresis_mv": 2.0}
     modulator = Modulator(parameters)
     modulator.rsti = 1
-    assert modulator.step(0.0080) == 0
-    assert modulator.step(0.0100) == 1
-    assert modulator.step(-0.0080) == 1
-    assert modulator.step(-0.0100) == 0
+    assert modulator.step(0.0200) == 0
+    assert modulator.step(0.0300) == 1
+    assert modulator.step(-0.0200) == 1
+    assert modulator.step(-0.0300) == 0
+
+
+def test_negative_hysteresis_favours_the_other_decision():
+    # -2 mV at the comparator: the threshold sits 1 mV on the side of the last decision
+    parameters = ideal_parameters() | {"comparator_hysteresis_mv": -2.0}
+    modulator = Modulator(parameters)
+    modulator.rsti = 1
+    assert modulator.step(-0.0200) == 1
+    assert modulator.step(0.0200) == 0
+    assert modulator.step(0.0300) == 1
+    assert modulator.step(0.0300) == 1
+    assert modulator.step(-0.0200) == 0
+    assert modulator.step(-0.0200) == 1
+    assert modulator.step(-0.0300) == 0
 
 
 def test_front_end_offset_and_trim_in_cal():
@@ -252,7 +266,7 @@ def test_missing_parameter_fails(name):
     ("a1", float("nan")), ("a1", "0.5"), ("a1", 0.0), ("cs1_pf", -2.5), ("ota1_gain_db", None),
     ("noise_white_uvrms", -1.0), ("offset_mv", math.inf), ("trim_units_pf", [0.0278] * 5),
     ("trim_weights_mv", {"p": [0.5] * 6}), ("trim_weights_mv", {"p": [0.5] * 6, "n": [-0.5] * 5}),
-    ("summer_total_pf", 0.3), ("comparator_hysteresis_mv", -0.1), ("reference_v", True),
+    ("summer_total_pf", 0.3), ("comparator_hysteresis_mv", None), ("reference_v", True),
 ])
 def test_garbled_parameter_fails(name, value):
     parameters = ideal_parameters() | {name: value}

@@ -76,13 +76,37 @@ def comparator_bits(inputs, offset, hysteresis):
     return np.array(bits)
 
 
-@pytest.mark.parametrize("offset, hysteresis", [(0.31e-3, 0.0), (-0.42e-3, 0.2e-3), (0.12e-3, 0.4e-3)])
+@pytest.mark.parametrize("offset, hysteresis", [(0.31e-3, 0.0), (-0.42e-3, 0.2e-3), (0.12e-3, 0.4e-3),
+                                                (0.12e-3, -0.4e-3), (-0.2e-3, -0.15e-3)])
 def test_threshold_of_a_known_comparator(offset, hysteresis):
     inputs = triangle()
     found_offset, found_hysteresis, misses = modelrun.threshold(inputs, comparator_bits(inputs, offset, hysteresis))
     assert misses == 0
     assert found_offset == pytest.approx(offset, abs=0.026e-3)
     assert found_hysteresis == pytest.approx(hysteresis, abs=0.051e-3)
+
+
+def test_negative_hysteresis_toggles_inside_its_band():
+    # the rising threshold lies below the falling one, so D alternates between them
+    inputs = triangle()
+    bits = comparator_bits(inputs, 0.0, -0.3e-3)
+    inside = np.abs(inputs) < 0.1e-3
+    assert np.any(np.diff(bits[inside]) != 0) and np.sum(np.abs(np.diff(bits))) > 4
+    offset, hysteresis, misses = modelrun.threshold(inputs, bits)
+    assert misses == 0
+    assert hysteresis == pytest.approx(-0.3e-3, abs=0.051e-3)
+
+
+@pytest.mark.parametrize("offset, hysteresis", [(0.12e-3, 0.32e-3), (-0.07e-3, -0.32e-3)])
+def test_threshold_in_both_orders(offset, hysteresis):
+    rise_first = triangle()
+    fall_first = -triangle()
+    first = modelrun.threshold(rise_first, comparator_bits(rise_first, offset, hysteresis))
+    second = modelrun.threshold(fall_first, comparator_bits(fall_first, offset, hysteresis))
+    for found in (first, second):
+        assert found[2] == 0
+        assert found[0] == pytest.approx(offset, abs=0.026e-3)
+        assert found[1] == pytest.approx(hysteresis, abs=0.051e-3)
 
 
 def test_threshold_counts_decisions_it_cannot_explain():
@@ -104,10 +128,26 @@ def test_threshold_needs_both_decisions_on_each_slope():
         modelrun.threshold(inputs, bits)
 
 
-def test_threshold_needs_rise_then_fall():
-    inputs = -triangle()
+@pytest.mark.parametrize("inputs", [np.concatenate([triangle(), triangle()[1:]]), np.linspace(-1e-3, 1e-3, 40),
+                                    np.concatenate([[0.0, 0.0], triangle()])])
+def test_threshold_needs_one_rise_and_one_fall(inputs):
     with pytest.raises(BenchError, match="rise"):
         modelrun.threshold(inputs, comparator_bits(inputs, 0.0, 0.0))
+
+
+def test_garbled_threshold_input_fails():
+    inputs = triangle()
+    bits = comparator_bits(inputs, 0.0, 0.0)
+    with pytest.raises(BenchError, match="pair up"):
+        modelrun.threshold(inputs[:-1], bits)
+    with pytest.raises(BenchError, match="pair up"):
+        modelrun.threshold(np.vstack([inputs, inputs]), np.vstack([bits, bits]))
+    broken = inputs.copy()
+    broken[5] = np.nan
+    with pytest.raises(BenchError, match="finite"):
+        modelrun.threshold(broken, bits)
+    with pytest.raises(BenchError, match="0 or 1"):
+        modelrun.threshold(inputs, bits * 2)
 
 
 def waveforms(levels, bits, vdd=1.2, period=2e-6, points=200):
@@ -165,11 +205,11 @@ def schematic(tmp_path):
 
 def test_loop_capacitors_of_the_schematic(schematic):
     found = modelrun.netlist_capacitors(f".lib {KIT} cap_typ\n", schematic, 27.0, "")
-    assert found["cs1_pf"] / found["ci1_pf"] == pytest.approx(0.5, rel=1e-6)
+    assert found["cs1_pf"] / found["ci1_pf"] == pytest.approx(0.25, rel=1e-6)
     assert found["cs1_pf"] == pytest.approx(2.5, rel=0.02)
-    assert found["cs2_pf"] / found["ci2_pf"] == pytest.approx(0.5, rel=1e-6)
-    assert found["summer_x1_pf"] / found["summer_u_pf"] == pytest.approx(4.0, rel=1e-6)
-    assert found["summer_x2_pf"] / found["summer_u_pf"] == pytest.approx(4.0, rel=1e-6)
+    assert found["cs2_pf"] / found["ci2_pf"] == pytest.approx(0.25, rel=1e-6)
+    assert found["summer_x1_pf"] / found["summer_u_pf"] == pytest.approx(8.0, rel=1e-6)
+    assert found["summer_x2_pf"] / found["summer_u_pf"] == pytest.approx(16.0, rel=1e-6)
     assert found["summer_total_pf"] > found["summer_u_pf"] + found["summer_x1_pf"] + found["summer_x2_pf"]
     assert found["trim_units_pf"][5] / found["trim_units_pf"][0] == pytest.approx(32, rel=0.02)
     assert found["trim_units_pf"][0] == pytest.approx(0.0278, rel=0.05)
@@ -203,15 +243,32 @@ def test_dc_density_window_must_fit():
 def test_spectrum_run_of_the_ideal_loop():
     result = modelrun.spectrum_run(model.ideal_parameters(), calibration.MID_CODE)
     assert result["sndr"] == pytest.approx(82.9, abs=1.5)
-    # the ideal loop swings x1 by about 216 mV a side at -6 dBFS
-    assert result["x1_swing_mv"] == pytest.approx(216, rel=0.1)
+    # the ideal loop swings x1 by about 108 mV a side at -6 dBFS
+    assert result["x1_swing_mv"] == pytest.approx(108, rel=0.1)
 
 
 def test_half_ci1_doubles_the_first_swing():
     normal = modelrun.spectrum_run(model.ideal_parameters(), calibration.MID_CODE)
-    parameters = model.ideal_parameters() | {"a1": 1.0, "ci1_pf": 2.5}
+    parameters = model.ideal_parameters() | {"a1": 0.5, "ci1_pf": 5.0}
     halved = modelrun.spectrum_run(parameters, calibration.MID_CODE)
     assert halved["x1_swing_mv"] / normal["x1_swing_mv"] == pytest.approx(2.0, rel=0.1)
+
+
+def test_peak_swings_of_the_ideal_loop():
+    # noiseless ideal loop at 523 Hz: x1 108 mV a side at -6 dBFS, x2 219 mV at -0.5 dBFS
+    quiet = model.ideal_parameters()
+    peaks = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-6.0,))
+    assert peaks["x1"] == (pytest.approx(108, rel=0.03), -6.0)
+    peaks = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-6.0, -0.5))
+    assert peaks["x2"] == (pytest.approx(219, rel=0.05), -0.5)
+    assert modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-0.5, -6.0))["x2"] == peaks["x2"]
+
+
+def test_peak_swings_follow_a1():
+    normal = modelrun.peak_swings(model.ideal_parameters(), calibration.MID_CODE, levels=(-6.0,))
+    parameters = model.ideal_parameters() | {"a1": 0.5, "ci1_pf": 5.0}
+    doubled = modelrun.peak_swings(parameters, calibration.MID_CODE, levels=(-6.0,))
+    assert doubled["x1"][0] / normal["x1"][0] == pytest.approx(2.0, rel=0.1)
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):
