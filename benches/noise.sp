@@ -7,6 +7,7 @@
 .include ../circuit/trim.spice
 .include ../circuit/summer.spice
 .include ../circuit/ladder.spice
+.include ../circuit/bias.spice
 
 * tsign and tmag5 select code 32 or the full trim (code 0, 32 units)
 .param tsign=0 tmag5=0
@@ -33,8 +34,12 @@ CRN    VREFN 0 100n
 * ladder on the bench reference
 XLAD   VSS VREFP VREFN VCM VCMI VTP VTN ladder
 
-* The bias block's noise is common mode at IB, so a current source stands in.
-IB     VDD IB 10u
+* bias block on its own supply, IB2 into a copy of the ota2 bias diode
+VDDB   VDDB 0 {vdd}
+XBIAS  VDDB VSS IB IB2 bias
+XMIB2  IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=1.2p ps=9.2u pd=4.6u
+XCW7   IB   VSS cparasitic c=20f
+XCW8   IB2  VSS cparasitic c=20f
 
 * ------------------------------------------------------------------------------
 * phase 2 held, controls static
@@ -91,11 +96,11 @@ XCW5   CMC  VSS cparasitic c=5f
 XCW6   CMB  VSS cparasitic c=5f
 
 * second integrator input, off in phase 2: its gate and Cs2 stand in
-XL2P   OUTP PH1 L2P VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL2PP  OUTP PH1B L2P VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2P   OUTP PH1 L2P VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2PP  OUTP PH1B L2P VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XC2P   VCMI L2P cap_cmim w=12.86u l=12.86u
-XL2N   OUTN PH1 L2N VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL2NP  OUTN PH1B L2N VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2N   OUTN PH1 L2N VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2NP  OUTN PH1B L2N VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XC2N   VCMI L2N cap_cmim w=12.86u l=12.86u
 
 * Charge that leaves the summing nodes at the end of phase 2, over Cs1, P

@@ -6,6 +6,8 @@
 .include ../circuit/trim.spice
 .include ../circuit/int2.spice
 .include ../circuit/summer.spice
+.include ../circuit/bias.spice
+.include ../circuit/ladder.spice
 
 .param tper=1953.1n th={tper/2} toff=20n
 
@@ -22,22 +24,14 @@ VRN    RN 0 0.35
 RRN    RN VREFN 10
 CRN    VREFN 0 100n
 
-* ladder taps from bench sources with the reference pin impedance
-VCM0   CM0 0 0.6
-RCM    CM0 VCM 10
-CCM    VCM 0 100n
-VCI0   CI0 0 0.4
-RCI    CI0 VCMI 10
-CCI    VCMI 0 100n
-VTP0   TP0 0 0.6225
-RTP    TP0 VTP 10
-CTP    VTP 0 100n
-VTN0   TN0 0 0.5775
-RTN    TN0 VTN 10
-CTN    VTN 0 100n
+* ladder on the bench reference
+XLAD   VSS VREFP VREFN VCM VCMI VTP VTN ladder
 
-IB     VDD IB 10u
-IB2    VDD IB2 5u
+* bias block on its own supply
+VDDB   VDDB 0 {vdd}
+XBIAS  VDDB VSS IB IB2 bias
+XCW1   IB   VSS cparasitic c=20f
+XCW2   IB2  VSS cparasitic c=20f
 
 * ------------------------------------------------------------------------------
 * phases

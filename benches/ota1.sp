@@ -5,6 +5,8 @@
 .include ../circuit/ota1.spice
 .include ../circuit/int1_sc.spice
 .include ../circuit/trim.spice
+.include ../circuit/bias.spice
+.include ../circuit/ladder.spice
 
 * h1 = 1 holds phase 1 (hold), h1 = 0 holds phase 2 (integrating)
 .param h1=0
@@ -23,21 +25,15 @@ VRN    RN 0 0.35
 RRN    RN VREFN 10
 CRN    VREFN 0 100n
 
-* ladder taps from bench sources with the reference pin impedance
-VCM0   CM0 0 0.6
-RCM    CM0 VCM 10
-CCM    VCM 0 100n
-VCI0   CI0 0 0.4
-RCI    CI0 VCMI 10
-CCI    VCMI 0 100n
-VTP0   TP0 0 0.6225
-RTP    TP0 VTP 10
-CTP    VTP 0 100n
-VTN0   TN0 0 0.5775
-RTN    TN0 VTN 10
-CTN    VTN 0 100n
+* ladder on the bench reference
+XLAD   VSS VREFP VREFN VCM VCMI VTP VTN ladder
 
-IB     VDD IB 10u
+* bias block on its own supply, IB2 into a copy of the ota2 bias diode
+VDDB   VDDB 0 {vdd}
+XBIAS  VDDB VSS IB IB2 bias
+XMIB2  IB2 IB2 VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.4p ad=1.2p ps=9.2u pd=4.6u
+XCW7   IB   VSS cparasitic c=20f
+XCW8   IB2  VSS cparasitic c=20f
 
 * ------------------------------------------------------------------------------
 * static phases and controls
@@ -105,31 +101,31 @@ LCMC   CMC CMCS 1e15
 VCMC   CMCS 0 0.4
 
 * Stand-ins for the second integrator input (Cs2 with its input gate, its top
-* plate at VCMI in both phases) and the summer x1 branch (240 fF on a floating
-* top plate that carries the other 300 fF of the summer). The real blocks are
+* plate at VCMI in both phases) and the summer x1 branch (480 fF on a floating
+* top plate that carries the other 550 fF of the summer). The real blocks are
 * not used here because with static phases their floating plates leave the
 * operating point undefined.
-XL2P   OUTP PH1 L2P VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL2PP  OUTP PH1B L2P VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2P   OUTP PH1 L2P VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2PP  OUTP PH1B L2P VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XL2PT  L2PT PH1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XL2PS  L2PT PH2E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC2P   L2PT L2P cap_cmim w=12.86u l=12.86u
 XL2PB  L2P PH2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XL2N   OUTN PH1 L2N VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XL2NP  OUTN PH1B L2N VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2N   OUTN PH1 L2N VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XL2NP  OUTN PH1B L2N VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XL2NT  L2NT PH1E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XL2NS  L2NT PH2E VCMI VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XC2N   L2NT L2N cap_cmim w=12.86u l=12.86u
 XL2NB  L2N PH2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XLSP   OUTP PH1 LSP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLSPP  OUTP PH1B LSP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCSP   LSP LSPT cap_cmim w=12.6u l=12.6u
-XCSPR  VCM LSPT cap_cmim w=14.09u l=14.09u
+XLSP   OUTP PH1 LSP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSPP  OUTP PH1B LSP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCSP   LSP LSPT cap_cmim w=17.84u l=17.84u
+XCSPR  VCM LSPT cap_cmim w=19.1u l=19.1u
 XLSPB  LSP PH2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XLSN   OUTN PH1 LSN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLSNP  OUTN PH1B LSN VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCSN   LSN LSNT cap_cmim w=12.6u l=12.6u
-XCSNR  VCM LSNT cap_cmim w=14.09u l=14.09u
+XLSN   OUTN PH1 LSN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLSNP  OUTN PH1B LSN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCSN   LSN LSNT cap_cmim w=17.84u l=17.84u
+XCSNR  VCM LSNT cap_cmim w=19.1u l=19.1u
 XLSNB  LSN PH2 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLSPR  LSPT PH2E VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XLSNR  LSNT PH2E VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

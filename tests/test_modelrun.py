@@ -257,17 +257,36 @@ def test_half_ci1_doubles_the_first_swing():
 def test_peak_swings_of_the_ideal_loop():
     # noiseless ideal loop at 523 Hz: x1 108 mV a side at -6 dBFS, x2 219 mV at -0.5 dBFS
     quiet = model.ideal_parameters()
-    peaks = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-6.0,))
-    assert peaks["x1"] == (pytest.approx(108, rel=0.03), -6.0)
-    peaks = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-6.0, -0.5))
-    assert peaks["x2"] == (pytest.approx(219, rel=0.05), -0.5)
-    assert modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-0.5, -6.0))["x2"] == peaks["x2"]
+    one = {"levels": (-6.0,), "tones": (523.0,)}
+    assert modelrun.peak_swings(quiet, calibration.MID_CODE, **one)["x1"] == (pytest.approx(108, rel=0.03), -6.0, 523.0)
+    both = {"tones": (523.0,), "top": {"x1": -0.5, "x2": -0.5}}
+    peaks = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-6.0, -0.5), **both)
+    assert peaks["x2"] == (pytest.approx(219, rel=0.05), -0.5, 523.0)
+    assert modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-0.5, -6.0), **both)["x2"] == peaks["x2"]
+
+
+def test_peak_swings_keep_each_integrator_to_its_top_level():
+    quiet = model.ideal_parameters()
+    peaks = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-6.0, -0.5), tones=(523.0,))
+    assert peaks["x1"][1] == -0.5
+    assert peaks["x2"] == (pytest.approx(48, rel=0.05), -6.0, 523.0)
+
+
+def test_peak_swings_take_the_worst_tone():
+    quiet = model.ideal_parameters()
+    low = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-0.5,), tones=(523.0,))["x1"]
+    high = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-0.5,), tones=(1567.0,))["x1"]
+    for tones in ((523.0, 1567.0), (1567.0, 523.0)):
+        found = modelrun.peak_swings(quiet, calibration.MID_CODE, levels=(-0.5,), tones=tones)["x1"]
+        assert found == max(low, high, key=lambda item: item[0])
+    assert high[0] > 1.2 * low[0]
 
 
 def test_peak_swings_follow_a1():
-    normal = modelrun.peak_swings(model.ideal_parameters(), calibration.MID_CODE, levels=(-6.0,))
+    one = {"levels": (-6.0,), "tones": (523.0,)}
+    normal = modelrun.peak_swings(model.ideal_parameters(), calibration.MID_CODE, **one)
     parameters = model.ideal_parameters() | {"a1": 0.5, "ci1_pf": 5.0}
-    doubled = modelrun.peak_swings(parameters, calibration.MID_CODE, levels=(-6.0,))
+    doubled = modelrun.peak_swings(parameters, calibration.MID_CODE, **one)
     assert doubled["x1"][0] / normal["x1"][0] == pytest.approx(2.0, rel=0.1)
 
 

@@ -4,13 +4,13 @@ jerkfree_sigmadelta is a second-order, single-bit, fully differential switched-c
 
 ## 1 Block diagram
 
-The loop is the low-distortion feed-forward form. The input goes straight to the quantizer, so both integrators carry only shaped quantization noise and the quantizer sees y = u + 4·x1 + 4·x2.
+The loop is the low-distortion feed-forward form. The input goes straight to the quantizer, so both integrators carry only shaped quantization noise and the quantizer sees y = u + 8·x1 + 16·x2.
 
 ```
  INP/INN ──┬──► [int1: ota1 + int1_sc] ─x1─┬──► [int2: ota2 + int2_sc] ─x2─┐
            │        ▲ DAC          ▲        │                               │
            │        │         [trim]        └──────────┐                    │
-           └────────┼──────────────────────────► [summer: u + 4·x1 + 4·x2] ◄┘
+           └────────┼─────────────────────────► [summer: u + 8·x1 + 16·x2] ◄┘
                     │                                   │ y
                     └──── D ◄── [comparator: StrongARM + SR latch] ◄────────┘
  [ladder] VCM, VCMI, VTP, VTN      [bias] IB1, IB2      [clkgen] phases and CLKD from CLK

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-jerkfree_sigmadelta is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for IHP SG13G2. It samples at 512 kHz with an oversampling ratio of 128 and reads a bridge sensor through the chip's instrumentation amplifier. The loop is the low-distortion feed-forward form with delaying integrators of gain a1 = a2 = 0.5, so the quantizer input is y = u + 4·x1 + 4·x2, the noise transfer function is (1 − z⁻¹)² and the signal transfer function is 1. The ones-density of the bitstream D is 0.5 + u/(1 V).
+jerkfree_sigmadelta is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for IHP SG13G2. It samples at 512 kHz with an oversampling ratio of 128 and reads a bridge sensor through the chip's instrumentation amplifier. The loop is the low-distortion feed-forward form with delaying integrators of gain a1 = a2 = 1/4, so the quantizer input is y = u + 8·x1 + 16·x2, the noise transfer function is (1 − z⁻¹)² and the signal transfer function is 1. The small integrator gains keep x1 near 0.11 V and x2 below about 0.2 V a side from −6 to −0.5 dBFS, which both folded cascodes carry with their gain at 1.08 V. The ones-density of the bitstream D is 0.5 + u/(1 V).
 
 At start-up the integrators are reset (RSTI), the sampling inputs are shorted to VCM (CAL), and the calibration logic searches the 6-bit trim code that cancels the front-end offset. After CAL is released the bitstream is handed over. The calibration logic sdm_cal runs this sequence from the logic clock CLKD, and goes through the PDK's stock OpenROAD flow.
 
@@ -93,11 +93,11 @@ Each leaf is one hand-written subcircuit in circuit/. The table gives the main c
 | ladder | 0 | five rppd segments of 44.4 kΩ in all between VREFP and VREFN, 5 to 20 pF cmim on each tap |
 | clkgen | 36 | open-loop chain of two weak-inverter delay stages; phases from NAND and NOR gates, PHC from PH1E, CLKD from PH1B |
 | ota1 | 21 | folded cascode, PMOS pair 1440/1.6 µm in weak inversion for flicker, PMOS sources at L = 8 µm and cascoded NMOS sinks at L = 16 µm, CMC devices 24/8 µm, 82 µA at tt |
-| int1_sc | 57 | Cs1 2.5 pF (4 units of 0.625 pF) and Ci1 5 pF (8 units) a side, input transmission gates, DAC pair between VREFP and VREFN, CAL and RSTI switches, SC CMFB (Cc 250 fF, Cr 60 fF) |
+| int1_sc | 57 | Cs1 2.5 pF (4 units of 0.625 pF) and Ci1 10 pF (16 units) a side, input transmission gates of 8/0.13 µm NMOS with 16/0.13 µm PMOS, DAC pair between VREFP and VREFN, CAL and RSTI switches, SC CMFB (Cc 250 fF, Cr 60 fF) |
 | trim | 84 | 63 units of 27.8 fF a side, one TSIGN-selected tap a side, shared top and bottom plate nodes |
 | ota2 | 22 | folded cascode like ota1 at about a third of its current |
-| int2_sc | 35 | Cs2 0.25 pF and Ci2 0.5 pF a side, SC CMFB (Cc 100 fF, Cr 50 fF) |
-| summer | 28 | 60 fF units, 1 : 4 : 4 a side, top plate reset to VCM on PH2E |
+| int2_sc | 35 | Cs2 0.25 pF and Ci2 1 pF a side, SC CMFB (Cc 100 fF, Cr 50 fF) |
+| summer | 28 | 60 fF units, 1 : 8 : 16 a side, top plate reset to VCM on PH2E |
 | comparator | 17 | StrongARM with reset on every internal node and 25 fF on its latch nodes, ratioed output latch |
 | sdm_cal | standard cells | synchronised RSTN, reset, search and hold counters, 330 cells with 45 flip-flops, 4886 µm² of cells |
 
@@ -260,7 +260,7 @@ x2[n+1] = p2·x2[n] + a2·x1[n]
 u1      = u + n − offset + t(c)        (u replaced by 0 in CAL)
 ```
 
-With Cu : C1 : C2 = 1 : 4 : 4 and a1 = a2 = 0.5 the sum is proportional to u + (2/a1)·x1 + (1/(a1·a2))·x2, which gives NTF = (1 − z⁻¹)² and a ones-density of 0.5 + u/(1 V). RSTI holds both states at zero. The error mechanisms and the sources of their parameters are listed below. Every parameter is simulated by the model bench at the corner being judged, through the same netlist as the other benches.
+With Cu : C1 : C2 = 1 : 8 : 16 and a1 = a2 = 1/4 the sum is proportional to u + (2/a1)·x1 + (1/(a1·a2))·x2, which gives NTF = (1 − z⁻¹)² and a ones-density of 0.5 + u/(1 V). RSTI holds both states at zero. The error mechanisms and the sources of their parameters are listed below. Every parameter is simulated by the model bench at the corner being judged, through the same netlist as the other benches.
 
 | mechanism | model | parameter source | reference |
 |---|---|---|---|
