@@ -21,8 +21,10 @@ BAND = (1.0, SAMPLE_RATE / (2 * OSR))
 SAMPLED_FROM = 10e3
 PLATEAU = (10e3, 10e6)
 SWEEP_TO = 10e9
-# int2, summer and comparator enter as the allowance of the noise budget.
-LATER_STAGES = 1.0e-6
+# int2, summer and comparator enter as an allowance. kT/C of Cs2 in both
+# phases reaches the input first-order shaped and divided by a1, 1.41 uV at
+# 85 C with a1 = 1/4, and the summer and comparator add little to that.
+LATER_STAGES = 1.5e-6
 TRIM_BITS = 6
 
 CASES = {
