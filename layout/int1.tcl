@@ -345,14 +345,14 @@ row {
     {XG2_P1  p 1.2 0.13 1 XG2_X PH1B  VDD}
     {XG2_P2  p 1.2 0.13 1 GCAL  CALB  XG2_X}
     {XI6_P   p 0.6 0.13 1 GCALB GCAL  VDD}
-    {XMP2    p 4   0.13 1 BOTP  GINB  INP}
-    {XMP4    p 2   0.13 1 BOTP  GCALB VCM}
+    {XMP2    p 8   0.13 2 BOTP  GINB  INP}
+    {XMP4    p 8   0.13 1 BOTP  GCALB VCM}
     {XMP7    p 8   0.13 1 DACP  DB    VREFP}
     {XMP10   p 8   0.13 1 BOTP  PH2B  DACP}
     {XMP13   p 8   0.13 1 OUTP  RSTB  VCM}
     {XMP17   p 1   0.13 1 CRBP  PH2B  OUTP}
-    {XMN2    p 4   0.13 1 BOTN  GINB  INN}
-    {XMN4    p 2   0.13 1 BOTN  GCALB VCM}
+    {XMN2    p 8   0.13 2 BOTN  GINB  INN}
+    {XMN4    p 8   0.13 1 BOTN  GCALB VCM}
     {XMN7    p 8   0.13 1 DACN  D     VREFP}
     {XMN10   p 8   0.13 1 BOTN  PH2B  DACN}
     {XMN13   p 8   0.13 1 OUTN  RSTB  VCM}
@@ -372,8 +372,8 @@ row {
     {XG2_N2  n 0.3 0.13 1 GCAL  CALB  VSS}
     {XI6_N   n 0.3 0.13 1 GCALB GCAL  VSS}
     {XM1     n 0.5 0.13 1 CMC   RSTX  CMB}
-    {XMP1    n 2   0.13 1 BOTP  GIN   INP}
-    {XMP3    n 1   0.13 1 BOTP  GCAL  VCM}
+    {XMP1    n 8   0.13 1 BOTP  GIN   INP}
+    {XMP3    n 4   0.13 1 BOTP  GCAL  VCM}
     {XMP5    n 2   0.13 1 TOPP  PH1E  VCMI}
     {XMP6    n 4   0.13 1 TOPP  PH2E  SUMP}
     {XMP8    n 2   0.13 1 DACP  DB    VREFN}
@@ -388,8 +388,8 @@ row {
     {XMP15   n 0.5 0.13 1 CRTP  PH1   CMB}
     {XMP16   n 0.5 0.13 1 CRBP  PH2   OUTP}
     {XMP18   n 0.5 0.13 1 CRTP  PH2   CMC}
-    {XMN1    n 2   0.13 1 BOTN  GIN   INN}
-    {XMN3    n 1   0.13 1 BOTN  GCAL  VCM}
+    {XMN1    n 8   0.13 1 BOTN  GIN   INN}
+    {XMN3    n 4   0.13 1 BOTN  GCAL  VCM}
     {XMN5    n 2   0.13 1 TOPN  PH1E  VCMI}
     {XMN6    n 4   0.13 1 TOPN  PH2E  SUMN}
     {XMN8    n 2   0.13 1 DACN  D     VREFN}
@@ -403,19 +403,20 @@ row {
 }
 
 # Cs1 and Ci1 share one unit of 0.625 pF (20.36 um square with the kit's
-# perimeter term), four a side for Cs1 and eight for Ci1. The 6 x 4 core is a
-# checkerboard of P and N units, and each of CP, CN, IP and IN has its centroid
-# at the array centre. A ring of dummy units on VSS gives every unit the same
-# neighbourhood.
+# perimeter term), four a side for Cs1 and sixteen for Ci1. The 8 x 5 core has
+# Cs1 in its middle row and a checkerboard of Ci1 above and below, and each of
+# CP, CN, IP and IN has its centroid at the array centre. A ring of dummy units
+# on VSS gives every unit the same neighbourhood.
 set unit_side  20.36
 set unit_pitch 23.06
 set plan {
-    {D  D  D  D  D  D  D  D}
-    {D  IP IN IP IN IP IN D}
-    {D  IN CP CN CP CN IP D}
-    {D  IP CN CP CN CP IN D}
-    {D  IN IP IN IP IN IP D}
-    {D  D  D  D  D  D  D  D}
+    {D  D  D  D  D  D  D  D  D  D}
+    {D  IP IN IP IN IP IN IP IN D}
+    {D  IN IP IN IP IN IP IN IP D}
+    {D  CP CN CP CN CN CP CN CP D}
+    {D  IP IN IP IN IP IN IP IN D}
+    {D  IN IP IN IP IN IP IN IP D}
+    {D  D  D  D  D  D  D  D  D  D}
 }
 array set unit_nets {
     CP {XCSP TOPP BOTP}
