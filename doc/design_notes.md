@@ -137,3 +137,19 @@ ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's 
 3. The operating point failed on the bridge node of D, because the comparator inputs are balanced at the operating point and D lands on either rail from one solve to the next. D and DB are held by .ic for the operating point only.
 4. XSPICE cuts trtol to 1 once an A device is present, which costs 1.6 times the CPU time of trtol 7 (4.99 against 3.15 s a cycle over 22 cycles). With trtol 7 every run stopped with 'timestep too small' about 29 ns after CLK rose, at the CLKD edge: after 194 cycles with one bridge threshold, 69 with 100 ns bridge delays, 151 with a 10 ns largest step, and 194 again with two thresholds. With trtol 1 both whole runs finished, so `make cosim` keeps it. With 100 ns bridge delays the shim reported six time reversals, and with 10 ps delays none.
 5. With a count of 32 cycles an idle pattern gives exactly half ones, which keeps the bit, so the shortened search in `make cosim` climbs to code 61 and the density after hand-over reads 0.3984 against 0.375 (0.3895 with the trim of code 61). The record in doc/cosim.md states this miss. The real search is judged by the logic and cal benches.
+
+## 9 Conditions of use
+
+The block benches were brought to the conditions that the loop meets: the bias block's own current, mid-rail inputs on the sampling gates, the integrators' output swing and slowly moving comparator inputs. Unless a run is named, the figures below come from `signoff sim` runs of one bench at one corner outside CI, on the schematic or, where stated, on the extracted ota1 and int1_sc. The CI figures are in the datasheet.
+
+1. **Integrator swing at a1 = 1/2.** At a1 = 1/2 x1 peaked at 216 to 230 mV a side at −6 dBFS, where the first ota1 kept only 53.9 to 63.1 dB (ideal 10 µA), and at 1.08 V a swing of ±0.25 V a side leaves about 116 mV for each of ota1's five stacked devices. a1 is now 1/4 (Ci1 10 pF a side, 16 units), which halves x1. With a2 left at 1/2 the ideal loop's x2 still reached 439 mV a side at −0.5 dBFS and 285 mV at −1 dBFS, more than a folded cascode carries at 1.08 V, so a2 is 1/4 as well (Ci2 1 pF a side) and the summer is 1 : 8 : 16 (60 : 480 : 960 fF a side). The bitstream of the ideal loop is the same for both scalings. The summer's x1 and x2 plate gates were doubled to 2/0.13 with 4/0.13 for the larger plates.
+2. **Integrator peaks depend on the tone.** One record at 523 Hz gave x1 108 to 113 mV a side from −6 to −0.5 dBFS, but over eight tones from 131 Hz to 1.9 kHz x1 reaches 146 mV at tt and 157 mV at ff_hot at −0.5 dBFS (bench model, schematic). The model bench therefore takes the largest peak over eight tones, x1 up to −0.5 dBFS and x2 up to −1 dBFS, and the swing benches hold each OTA at ±200 mV a side, which leaves room for the ota2 and comparator offsets that the model leaves out. ota2 is held to 40 dB there, because the model loses nothing measurable with ota2 down to 30 dB and about 1.4 dB at 20 dB.
+3. **Swing bench servo.** The swing decks force the differential output with a servo in the fixture. A hard limit on the servo stopped two or three operating points a run at ss_cold, and one failed bisection of CMC gave a false 56.6 dB point. A smooth tanh limit with a servo gain of 20 removed every failure, and the decks print no gain_db when the servo or the CMC bisection misses its target. On the schematic ota1 keeps 66.3 dB at ±200 mV a side at worst (ff_hot and ss_cold), and ota2 44.9 dB (ff_hot).
+4. **ota1 stack below saturation.** Read device by device at 0 and ±140 mV a side, several NMOS devices of ota1 sit below their saturation voltage at every corner (sinks 35 mV below at ss_cold, output cascodes XM8 and XM9 87 mV below at ff_hot). VCN is set as VCS plus the drop of a current through XR3, so the fold nodes move from 0.20 V at ss_cold to 0.37 V at ff_hot, and no single cascode bias keeps both the sinks and the cascodes saturated. A resize with the sinks and CMC devices three times wider and the cascodes and PMOS mirrors twice wider gave the sinks 100 mV of margin at ff_hot but left XM8 and XM9 104 mV below. A replica cascode bias that tracks threshold and current is needed, and was not made. The gain row at swing holds with 6 dB to spare.
+5. **Input gates at mid-rail.** The settle bench now samples each side from 0.35 to 0.85 V in 25 mV steps, once after each DAC level, and the CAL short after both levels. With the input gates four times the first cut (8/0.13 with 16/0.13) and the CAL gates 4/0.13 with 8/0.13, the worst sampling error on the schematic is 2.9e-4 % at the three corners and 3.3e-4 % at the six crossings (ss_fastrc_cold), against 7.6e-4 %. At the hot corners the error grows in proportion to the level, which is a small gain error rather than incomplete settling. int2's sampling of x1 needed no change (2.5e-4 % at worst).
+6. **Six digits of a measure.** ngspice's `meas` keeps six digits, so a sampling error taken as the difference of two 0.5 V readings moved in steps of 2e-5 % of full scale. The settle decks now measure the difference between the plate and its source directly.
+7. **Bias noise on the drawn integrator.** With the bias block in the noise bench, the estimate on the extracted ota1 and int1_sc rose to 12.10 µV at code 32 and 12.77 µV at full trim (ff_hot, 85 C), against 9.94 and 11.45 µV with an ideal source on the same extraction and 9.51 and 11.25 µV with the schematic int1_sc. The bias mirrors were 1/2 µm PMOS, whose flicker moved the common mode of the summing nodes by about 1.3 mV rms in band, and P/N differences of the drawn cell's wire capacitance (TOPP 43 fF and TOPN 11 fF to VSS, 28 fF from BOTP to TOPN against 1 fF the other way, 22 fF more from CMC to OUTN than to OUTP) turned it into differential charge. Balancing those capacitances in a copy of the extracted netlist gave 11.46 µV, and balancing one of them alone made it worse, so they partly cancelled. The bias mirrors are now 4/8 µm a unit, sixteen times the gate area, and the estimate on the same extraction is 10.15 and 11.57 µV. The bias start-up time rose from 0.32 to 2.06 µs at ss_cold (limit 20 µs).
+8. **Noise allowance of the later stages.** kT/C of Cs2 reaches the input first-order shaped and divided by a1, so a1 = 1/4 doubles it to 1.41 µV at 85 C. The allowance for int2, the summer and the comparator in the noise estimate is 1.5 µV in place of 1.0 µV.
+9. **Comparator memory.** The set PMOS of the output latch hung on the regeneration nodes, and their gate charge depended on the D that the latch held, which moved the threshold about 0.3 mV toward the last decision. Each regeneration node now drives two inverters and then a NAND set-reset latch, so each node sees a load that follows only itself. A slow ramp in the comparator bench (±2 mV, 64 decisions up and 64 down, loaded by the real summer) reads a signed hysteresis of +0.031, +0.047 and +0.046 mV at tt, ss_cold and ff_hot with no wrong decision. The comparator has 27 MOS in place of 17.
+10. **Solver tolerance and the comparator.** At the whole-circuit reltol of 1e-3 the same ramp gets 8 of 128 decisions below 0.26 mV wrong (fit −0.244 mV of hysteresis) at tt, against none at 1e-4, so both comparator decks run at 1e-4. The ±1 mV alternation stays right at 1e-3. The whole-circuit decks stay at 1e-3 for their CPU time, so decisions within about 0.3 mV of the threshold are uncertain there. Such a decision is a quantizer error, which the loop shapes like any other, and the mod_dc runs still count exactly 0.625. Without the 25 fF on the regeneration nodes two 0.29 mV decisions came out wrong at tt at reltol 1e-4 and right at 1e-5, so the capacitors stay.
+11. **Whole-circuit stops after the comparator change.** With the new comparator and summer, mod_dc on the schematic stopped 3 times at ss_cold and 5 times at ff_hot. The three stops at ss_cold came about 12 ns after CLK falls, where the decision passes the new inverters. The driver went on from the last mid-phase-2 state each time, the density was exactly 0.625 at both corners, and a cycle cost 2.57 and 2.68 s with two runs on the machine.
