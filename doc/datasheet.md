@@ -89,7 +89,7 @@ Each leaf is one hand-written subcircuit in circuit/. The table gives the main c
 
 | block | MOS | design |
 |---|---|---|
-| bias | 9 | constant-gm core in weak inversion with an rppd, start-up kick, PMOS mirrors of 10 µA (IB1) and 5 µA (IB2) |
+| bias | 9 | constant-gm core in weak inversion with an rppd, start-up kick, PMOS mirrors of 4/8 µm units for low flicker, 10 µA (IB1) and 5 µA (IB2) |
 | ladder | 0 | five rppd segments of 44.4 kΩ in all between VREFP and VREFN, 5 to 20 pF cmim on each tap |
 | clkgen | 36 | open-loop chain of two weak-inverter delay stages; phases from NAND and NOR gates, PHC from PH1E, CLKD from PH1B |
 | ota1 | 21 | folded cascode, PMOS pair 1440/1.6 µm in weak inversion for flicker, PMOS sources at L = 8 µm and cascoded NMOS sinks at L = 16 µm, CMC devices 24/8 µm, 82 µA at tt |
@@ -98,7 +98,7 @@ Each leaf is one hand-written subcircuit in circuit/. The table gives the main c
 | ota2 | 22 | folded cascode like ota1 at about a third of its current |
 | int2_sc | 35 | Cs2 0.25 pF and Ci2 1 pF a side, SC CMFB (Cc 100 fF, Cr 50 fF) |
 | summer | 28 | 60 fF units, 1 : 8 : 16 a side, top plate reset to VCM on PH2E |
-| comparator | 17 | StrongARM with reset on every internal node and 25 fF on its latch nodes, ratioed output latch |
+| comparator | 27 | StrongARM with reset on every internal node and 25 fF on its regeneration nodes, two inverters from each regeneration node to a NAND set-reset latch, so each node sees the same load whatever D holds |
 | sdm_cal | standard cells | synchronised RSTN, reset, search and hold counters, 330 cells with 45 flip-flops, 4886 µm² of cells |
 
 ## 6 Electrical characteristics
@@ -268,10 +268,12 @@ With Cu : C1 : C2 = 1 : 8 : 16 and a1 = a2 = 1/4 the sum is proportional to u + 
 | settling and slew | a step Δ settles with τ = 1/(2π·fc) in 949.5 ns, and slews for \|Δ\|/SR − τ first when \|Δ\| > SR·τ; fc follows the feedback factor Ci1/(Ci1 + Cs1 + Cp1 + Ct) | ota1 and ota2 decks (ugf_mhz), settle deck (slew_v_per_us) | SIMSIDES User Guide, section 2.3.1 |
 | capacitor ratios | a1 measured; a2 = Cs2/Ci2 with its gain error; summer weights from the capacitors on the summer top plate | trim deck (a1), netlist capacitors at the corner temperature | SIMSIDES User Guide, section 2.3.1 |
 | sampled and OTA noise | white, σ = n_white·√OSR a sample; flicker as seeded 1/f noise whose 1 Hz to 2 kHz integral is n_flicker² | noise estimate of the noise bench (code 32 or full trim) | SIMSIDES User Guide, section 2.3.1 |
-| comparator offset and hysteresis | threshold at the comparator input, moved by half the hysteresis toward the last decision | comparator_offset deck | SIMSIDES User Guide, section 2.6 |
+| comparator offset and hysteresis | threshold at the comparator input, moved by half the hysteresis toward the last decision, which a negative hysteresis moves away from it | comparator_offset deck | SIMSIDES User Guide, section 2.6 |
 | front-end offset and trim | −offset + t(c) at the first integrator input, t(c) from the measured weight of each bit and sign | trim deck (offset_mv, w0p_mv to w5n_mv) | section 4.2 |
 
 For int1 the measured a1 already holds the gain error of finite gain, so only its pole comes from the formula. The second integrator settles linearly, because its slew is not measured. The output swing limit, switch nonlinearity, capacitor voltage coefficients and clock jitter are not modelled.
+
+The model bench also runs one noisy record of each of eight tones (131 Hz to 1.9 kHz) at levels from −6 to −0.5 dBFS and prints the largest x1 a side up to −0.5 dBFS and the largest x2 a side up to −1 dBFS (rows x1_peak and x2_peak), which the swing benches hold against the OTAs' gain at ±200 mV a side. The integrators are not limited in the model, so the peaks are those of a linear loop.
 
 The model bench runs the spectrum at −6 dBFS (0.25 V differential at 523 Hz, coherent) over 65,536 samples with a Blackman-Harris window, at code 32 and at full trim (a part whose offset takes the whole trim, with the noise of the full-trim case). One record scatters by about 1 dB with its noise seed, so each case is run with 8 seeds and the judged figure sndr_db is the lowest of the 16 records.
 
