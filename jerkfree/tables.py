@@ -77,6 +77,8 @@ def netlists(config, root="."):
 # is simulated on transistors (the cal bench's trim deck among them)
 MODEL_FIGURES = {
     "model.sndr_db":          "model",
+    "model.x1_peak_mv":       "model",
+    "model.x2_peak_mv":       "model",
     "cal.residual_mv":        "model",
     "agree.density_diff_pct": "model and transistors",
 }

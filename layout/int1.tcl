@@ -5,7 +5,10 @@
 # Every device row has a channel of metal3 tracks above it for its gates and one
 # below it for its sources, drains and bulk ties. Metal2 stubs drop from each
 # terminal to its own net's track, and metal4 spines on the left join the tracks
-# of one net. The capacitors reach their tracks through metal5 tabs.
+# of one net. The capacitors reach their tracks through metal5 tabs. In int1_sc
+# the tracks, spines and tabs of every P net mirror those of its N net, since
+# any P/N difference of wiring capacitance at the top plates and summing nodes
+# turns the OTA's common-mode noise into differential charge.
 
 file mkdir build/layout
 cd build/layout
@@ -50,21 +53,57 @@ proc start_cell {name} {
     set parked 0
 }
 
-# track of a net in one channel part, numbered in order of first use
-proc track {part net} {
-    global tracks track_top pitch
-    if {![info exists tracks($part,$net)]} {
-        set used [llength [array names tracks $part,*]]
-        set tracks($part,$net) [snap [expr {$track_top($part) - $used * $pitch}]]
+# Without mirrored pairs a channel takes its nets in order of first use. With
+# them, the P nets of a channel are followed by their N nets in reverse, so
+# every P track has the mirror image of its N track's neighbours. A net of a
+# pair brings its partner into the channel even where the partner has no
+# terminal, and VSS tracks close the pair block on both sides.
+proc channel_order {part nets} {
+    global pairs
+    set order {}
+    foreach net $nets {
+        if {$net ni $order} { lappend order $net }
     }
-    return $tracks($part,$net)
+    set present {}
+    foreach pair $pairs {
+        if {[lindex $pair 0] in $order || [lindex $pair 1] in $order} { lappend present $pair }
+    }
+    if {![llength $present]} {
+        return [concat {*}[lmap net $order {list $part $net}]]
+    }
+
+    set slots {}
+    foreach net $order {
+        if {$net ne "VSS" && $net ni [concat {*}$present]} {
+            lappend slots $part $net
+        }
+    }
+    lappend slots $part VSS
+    foreach pair $present { lappend slots $part [lindex $pair 0] }
+    foreach pair [lreverse $present] { lappend slots $part [lindex $pair 1] }
+    lappend slots $part+ VSS
+    return $slots
+}
+
+# The channels of a row that starts on the N side take the N nets first, so
+# that each stub and tab crosses the same tracks as its P side mirror.
+proc n_first {script} {
+    global pairs
+    set saved $pairs
+    set pairs [lmap pair $pairs {lreverse $pair}]
+    uplevel 1 $script
+    set pairs $saved
 }
 
 proc reserve {part nets} {
-    global track_top cursor pitch
-    set track_top($part) [snap [expr {$cursor - 0.4}]]
-    foreach net $nets { track $part $net }
-    set cursor [expr {$cursor - 0.4 - [llength [lsort -unique $nets]] * $pitch}]
+    global tracks cursor pitch
+    set top [snap [expr {$cursor - 0.4}]]
+    set index 0
+    foreach {key net} [channel_order $part $nets] {
+        set tracks($key,$net) [snap [expr {$top - $index * $pitch}]]
+        incr index
+    }
+    set cursor [expr {$cursor - 0.4 - $index * $pitch}]
 }
 
 # ------------------------------------------------------------------------------
@@ -247,6 +286,7 @@ proc cap_row {caps side column_pitch} {
     reserve $part $nets
 
     set x 0.0
+    set column 0
     foreach cap $caps {
         lassign $cap name top_net bottom_net
         box [expr {$x + 1000}]um 0um [expr {$x + 1000}]um 0um
@@ -255,17 +295,22 @@ proc cap_row {caps side column_pitch} {
         set cx [snap [expr {$x + $side / 2.0 + 0.6}]]
         move to [expr {$cx - $side / 2.0 - 0.6}]um [expr {$center - $side / 2.0 - 0.6}]um
 
+        # The right half of a row has its tabs mirrored, so that each unit sees
+        # the tab neighbours of its mirror unit with P and N exchanged.
+        set hand [expr {$column < [llength $caps] / 2.0 ? 1 : -1}]
+
         # top plate: TopMetal1 tab, TopVia1, metal5 tab
-        set tx [snap [expr {$cx - $side / 2.0 + 1.5}]]
+        set tx [snap [expr {$cx - $hand * ($side / 2.0 - 1.5)}]]
         vline metal6 $tx $center [expr {$via_y - 0.82}] 1.64
         square via5 $tx $via_y 0.62
         lappend terminals [list $part $top_net $tx $via_y cap]
 
         # bottom plate: metal5 tab
-        set bx [snap [expr {$cx + $side / 2.0 - 1.0}]]
+        set bx [snap [expr {$cx + $hand * ($side / 2.0 - 1.0)}]]
         vline metal5 $bx [expr {$plate_bottom + 0.5}] $via_y 0.6
         lappend terminals [list $part $bottom_net $bx $via_y cap]
         set x [expr {$x + $column_pitch}]
+        incr column
     }
 }
 
@@ -274,7 +319,7 @@ proc cap_row {caps side column_pitch} {
 # ------------------------------------------------------------------------------
 
 proc wire {labels probes} {
-    global terminals tracks spine_pitch
+    global terminals tracks spine_pitch pairs
     foreach terminal $terminals {
         lassign $terminal part net x y kind
         set ty $tracks($part,$net)
@@ -292,11 +337,53 @@ proc wire {labels probes} {
         if {![info exists reach($part,$net)] || $x > $reach($part,$net)} { set reach($part,$net) $x }
     }
 
-    # one spine a net, ports first
+    # Spines go in port order, except that mirrored pairs take the spines
+    # next to the cell, P then N in reverse, between two VSS spines. Pair and
+    # VSS tracks all start at the outer VSS spine, so that no pair track is
+    # longer than its mirror.
     set nets [lsort -unique [lmap key [array names tracks] {lindex [split $key ,] 1}]]
     set order [concat $labels [lmap net $nets {if {$net in $labels} continue; set net}]]
+    if {[llength $pairs]} {
+        set paired [concat {*}$pairs]
+        set positions VSS
+        foreach pair $pairs { lappend positions [lindex $pair 0] }
+        foreach pair [lreverse $pairs] { lappend positions [lindex $pair 1] }
+        lappend positions VSS
+        set shield [expr {-2.0 - ([llength $positions] - 1) * $spine_pitch}]
+        lappend positions {*}[lmap net $order {if {$net in $paired || $net eq "VSS"} continue; set net}]
+    } else {
+        set positions $order
+    }
+
+    # Both tracks of a pair end where the longer one ends, and the VSS tracks
+    # of a channel reach at least as far, so that every pair track runs
+    # beside its neighbours over the same length as its mirror.
+    foreach pair $pairs {
+        foreach key [array names tracks *,[lindex $pair 0]] {
+            set part [lindex [split $key ,] 0]
+            set end -1e9
+            foreach net $pair {
+                if {[info exists reach($part,$net)]} { set end [expr {max($end, $reach($part,$net))}] }
+            }
+            foreach net [concat $pair VSS] {
+                if {![info exists reach($part,$net)] || $reach($part,$net) < $end} { set reach($part,$net) $end }
+            }
+            set reach($part+,VSS) $reach($part,VSS)
+        }
+    }
+
+    # tracks
+    foreach key [array names tracks] {
+        lassign [split $key ,] part net
+        set ty $tracks($key)
+        set start [expr {-2.0 - [lsearch $positions $net] * $spine_pitch - 0.15}]
+        if {[llength $pairs]} { set start [expr {min($start, $shield - 0.15)}] }
+        rect metal3 $start [expr {$ty - 0.1}] [expr {$reach($key) + 0.15}] [expr {$ty + 0.1}]
+    }
+
+    # spines
     set index 0
-    foreach net $order {
+    foreach net $positions {
         set sx [expr {-2.0 - $index * $spine_pitch}]
         set low 0.0
         set high 0.0
@@ -306,18 +393,23 @@ proc wire {labels probes} {
         }
         foreach key [array names tracks *,$net] {
             set ty $tracks($key)
-            rect metal3 [expr {$sx - 0.15}] [expr {$ty - 0.1}] [expr {$reach($key) + 0.15}] [expr {$ty + 0.1}]
             square via3 $sx $ty 0.2
             set low [expr {min($low, $ty)}]
             set high [expr {max($high, $ty)}]
         }
         vline metal4 $sx [expr {$low - 0.15}] [expr {max($high + 0.15, $low + 0.6)}] 0.2
+        if {![info exists spine($net)]} { set spine($net) [list $sx $low] }
+        incr index
+    }
+
+    # labels in port order
+    foreach net $order {
         if {$net in $labels || $net in $probes} {
-            box ${sx}um [expr {$low}]um ${sx}um [expr {$low}]um
+            lassign $spine($net) sx low
+            box ${sx}um ${low}um ${sx}um ${low}um
             label $net c metal4
             if {$net in $labels} { port make }
         }
-        incr index
     }
 }
 
@@ -332,6 +424,12 @@ proc finish_cell {name} {
 
 start_cell int1_sc
 set row_index 0
+
+# mirrored pairs, outermost first
+set pairs {
+    {BOTP BOTN} {DACP DACN} {TOPP TOPN} {SUMP SUMN} {OUTP OUTN}
+    {CRBP CRBN} {CRTP CRTN} {DB D} {INP INN}
+}
 
 # control buffers and the PMOS halves of the switches
 row {
@@ -359,7 +457,7 @@ row {
     {XMN17   p 1   0.13 1 CRBN  PH2B  OUTN}
 }
 
-# control buffers and the P side switches
+# control buffers and the CMFB reset switch
 row {
     {XI1_N   n 0.3 0.13 1 CALB  CAL   VSS}
     {XI2_N   n 0.3 0.13 1 CALX  CALB  VSS}
@@ -372,22 +470,25 @@ row {
     {XG2_N2  n 0.3 0.13 1 GCAL  CALB  VSS}
     {XI6_N   n 0.3 0.13 1 GCALB GCAL  VSS}
     {XM1     n 0.5 0.13 1 CMC   RSTX  CMB}
+}
+
+# P side switches, then the N side in the same order
+row {
     {XMP1    n 8   0.13 1 BOTP  GIN   INP}
     {XMP3    n 4   0.13 1 BOTP  GCAL  VCM}
     {XMP5    n 2   0.13 1 TOPP  PH1E  VCMI}
     {XMP6    n 4   0.13 1 TOPP  PH2E  SUMP}
     {XMP8    n 2   0.13 1 DACP  DB    VREFN}
     {XMP9    n 4   0.13 1 BOTP  PH2   DACP}
-}
-
-# remaining P side and the N side switches
-row {
     {XMP11   n 2   0.13 1 SUMP  RSTX  VCMI}
     {XMP12   n 4   0.13 1 OUTP  RSTX  VCM}
     {XMP14   n 0.5 0.13 1 CRBP  PH1   VCM}
     {XMP15   n 0.5 0.13 1 CRTP  PH1   CMB}
     {XMP16   n 0.5 0.13 1 CRBP  PH2   OUTP}
     {XMP18   n 0.5 0.13 1 CRTP  PH2   CMC}
+}
+
+n_first {row {
     {XMN1    n 8   0.13 1 BOTN  GIN   INN}
     {XMN3    n 4   0.13 1 BOTN  GCAL  VCM}
     {XMN5    n 2   0.13 1 TOPN  PH1E  VCMI}
@@ -400,20 +501,22 @@ row {
     {XMN15   n 0.5 0.13 1 CRTN  PH1   CMB}
     {XMN16   n 0.5 0.13 1 CRBN  PH2   OUTN}
     {XMN18   n 0.5 0.13 1 CRTN  PH2   CMC}
-}
+}}
 
 # Cs1 and Ci1 share one unit of 0.625 pF (20.36 um square with the kit's
 # perimeter term), four a side for Cs1 and sixteen for Ci1. The 8 x 5 core has
 # Cs1 in its middle row and a checkerboard of Ci1 above and below, and each of
-# CP, CN, IP and IN has its centroid at the array centre. A ring of dummy units
-# on VSS gives every unit the same neighbourhood.
+# CP, CN, IP and IN has its centroid at the array centre. Every row reads the
+# same from the right with P and N exchanged, so with the mirrored tabs each
+# unit has the neighbours of its mirror unit. A ring of dummy units on VSS gives
+# every unit the same neighbourhood.
 set unit_side  20.36
 set unit_pitch 23.06
 set plan {
     {D  D  D  D  D  D  D  D  D  D}
     {D  IP IN IP IN IP IN IP IN D}
     {D  IN IP IN IP IN IP IN IP D}
-    {D  CP CN CP CN CN CP CN CP D}
+    {D  CP CN CN CP CN CP CP CN D}
     {D  IP IN IP IN IP IN IP IN D}
     {D  IN IP IN IP IN IP IN IP D}
     {D  D  D  D  D  D  D  D  D  D}
@@ -433,7 +536,11 @@ foreach line $plan {
         lappend caps [list ${prefix}_$count($prefix) $top_net $bottom_net]
         incr count($prefix)
     }
-    cap_row $caps $unit_side $unit_pitch
+    if {[string index [lindex $line 1] end] eq "N"} {
+        n_first {cap_row $caps $unit_side $unit_pitch}
+    } else {
+        cap_row $caps $unit_side $unit_pitch
+    }
 }
 
 # CMFB capacitors, P and N side by side
@@ -486,6 +593,7 @@ proc sized {name type drain gate source {bulk ""} {part ""} {parts 1}} {
 
 start_cell ota1
 set row_index 0
+set pairs {}
 
 # Rows are kept near the length of the input pair rows. Mirror and cascode
 # pairs sit side by side in the same orientation.
