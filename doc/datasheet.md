@@ -287,7 +287,8 @@ The first integrator's cells ota1 and int1_sc are drawn by one Magic script (lay
 
 | part | arrangement |
 |---|---|
-| Cs1 and Ci1 | one unit of 0.625 pF (20.36 µm square), Cs1 4 units and Ci1 8 units a side, P and N units in a checkerboard whose four groups share the array's centre, a ring of 20 dummy units with both plates on VSS |
+| Cs1 and Ci1 | one unit of 0.625 pF (20.36 µm square), Cs1 4 units and Ci1 16 units a side in an 8 × 5 core, Cs1 in the middle row (CP CN CN CP CN CP CP CN) and Ci1 in a P/N checkerboard above and below it, so that the four groups share the array's centre, a ring of 30 dummy units with both plates on VSS |
+| P and N wiring | every P net's track, spine and tab mirrors its N net's, with equal track lengths between VSS tracks and each side's switches in a row of their own, so that no mirrored pair of wire capacitances differs by more than 1 fF |
 | input pair XM1 and XM2 | split into quarters, A B B A over B A A B, in two wells on TAIL |
 | fold sinks XM10 and XM11 | halved and crossed, A B over B A |
 | mirror and cascode pairs | side by side in the same orientation |

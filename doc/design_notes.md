@@ -95,7 +95,7 @@ With the model built, every CI run holds eight whole-circuit runs (mod_dc and ag
 
 ## 4 Drawn core
 
-ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's generators. Every row of devices has a channel of metal3 tracks above it for the gates and one below it for sources, drains and bulk ties. Metal2 stubs drop from each terminal to its net's track, and metal4 spines on the left join the tracks of one net. The capacitors reach their tracks through metal5 tabs. Cs1 is four and Ci1 eight units of 0.625 pF a side, in a P/N checkerboard whose four groups share the array's centre, inside a ring of 20 dummies. The input pair is split into quarters (A B B A over B A A B).
+ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's generators. Every row of devices has a channel of metal3 tracks above it for the gates and one below it for sources, drains and bulk ties. Metal2 stubs drop from each terminal to its net's track, and metal4 spines on the left join the tracks of one net. The capacitors reach their tracks through metal5 tabs. Cs1 is four and Ci1 sixteen units of 0.625 pF a side in an 8 × 5 core, Cs1 in the middle row and Ci1 in a P/N checkerboard above and below it, so that each of the four groups has its centroid at the array's centre, inside a ring of dummy units. The tracks, spines and tabs of every P net mirror those of its N net (section 9, item 8). The input pair is split into quarters (A B B A over B A A B).
 
 1. Magic refused to place a cell on an exact copy of itself when two devices had identical parameters. Each new device is placed apart from the others until its row is placed.
 2. With the kit's gate vias, a 0.3 µm switch has its gate and drain metal2 about 0.1 µm apart, below the 0.21 µm minimum. The gate vias are left out, and the gate leaves on metal1 over a guard ring whose top side has no contact.
@@ -149,7 +149,8 @@ The block benches were brought to the conditions that the loop meets: the bias b
 5. **Input gates at mid-rail.** The settle bench now samples each side from 0.35 to 0.85 V in 25 mV steps, once after each DAC level, and the CAL short after both levels. With the input gates four times the first cut (8/0.13 with 16/0.13) and the CAL gates 4/0.13 with 8/0.13, the worst sampling error on the schematic is 2.9e-4 % at the three corners and 3.3e-4 % at the six crossings (ss_fastrc_cold), against 7.6e-4 %. At the hot corners the error grows in proportion to the level, which is a small gain error rather than incomplete settling. int2's sampling of x1 needed no change (2.5e-4 % at worst).
 6. **Six digits of a measure.** ngspice's `meas` keeps six digits, so a sampling error taken as the difference of two 0.5 V readings moved in steps of 2e-5 % of full scale. The settle decks now measure the difference between the plate and its source directly.
 7. **Bias noise on the drawn integrator.** With the bias block in the noise bench, the estimate on the extracted ota1 and int1_sc rose to 12.10 µV at code 32 and 12.77 µV at full trim (ff_hot, 85 C), against 9.94 and 11.45 µV with an ideal source on the same extraction and 9.51 and 11.25 µV with the schematic int1_sc. The bias mirrors were 1/2 µm PMOS, whose flicker moved the common mode of the summing nodes by about 1.3 mV rms in band, and P/N differences of the drawn cell's wire capacitance (TOPP 43 fF and TOPN 11 fF to VSS, 28 fF from BOTP to TOPN against 1 fF the other way, 22 fF more from CMC to OUTN than to OUTP) turned it into differential charge. Balancing those capacitances in a copy of the extracted netlist gave 11.46 µV, and balancing one of them alone made it worse, so they partly cancelled. The bias mirrors are now 4/8 µm a unit, sixteen times the gate area, and the estimate on the same extraction is 10.15 and 11.57 µV. The bias start-up time rose from 0.32 to 2.06 µs at ss_cold (limit 20 µs).
-8. **Noise allowance of the later stages.** kT/C of Cs2 reaches the input first-order shaped and divided by a1, so a1 = 1/4 doubles it to 1.41 µV at 85 C. The allowance for int2, the summer and the comparator in the noise estimate is 1.5 µV in place of 1.0 µV.
-9. **Comparator memory.** The set PMOS of the output latch hung on the regeneration nodes, and their gate charge depended on the D that the latch held, which moved the threshold about 0.3 mV toward the last decision. Each regeneration node now drives two inverters and then a NAND set-reset latch, so each node sees a load that follows only itself. A slow ramp in the comparator bench (±2 mV, 64 decisions up and 64 down, loaded by the real summer) reads a signed hysteresis of +0.031, +0.047 and +0.046 mV at tt, ss_cold and ff_hot with no wrong decision. The comparator has 27 MOS in place of 17.
-10. **Solver tolerance and the comparator.** At the whole-circuit reltol of 1e-3 the same ramp gets 8 of 128 decisions below 0.26 mV wrong (fit −0.244 mV of hysteresis) at tt, against none at 1e-4, so both comparator decks run at 1e-4. The ±1 mV alternation stays right at 1e-3. The whole-circuit decks stay at 1e-3 for their CPU time, so decisions within about 0.3 mV of the threshold are uncertain there. Such a decision is a quantizer error, which the loop shapes like any other, and the mod_dc runs still count exactly 0.625. Without the 25 fF on the regeneration nodes two 0.29 mV decisions came out wrong at tt at reltol 1e-4 and right at 1e-5, so the capacitors stay.
-11. **Whole-circuit stops after the comparator change.** With the new comparator and summer, mod_dc on the schematic stopped 3 times at ss_cold and 5 times at ff_hot. The three stops at ss_cold came about 12 ns after CLK falls, where the decision passes the new inverters. The driver went on from the last mid-phase-2 state each time, the density was exactly 0.625 at both corners, and a cycle cost 2.57 and 2.68 s with two runs on the machine.
+8. **P/N wiring of the drawn int1_sc.** The differences of item 7 came from tracks that took their places in each channel in order of first use, spines in alphabetical order, capacitor tabs always on one side and P and N switches sharing rows unevenly. The layout script now places every P net's track, spine and tab as the mirror of its N net's, gives the two nets of a pair equal track lengths between VSS tracks, and gives each side's switches a row of their own. No mirrored pair of wire capacitances differs by more than 1 fF, with 485 fF more wiring in all. On that extraction the noise estimate was 9.59 and 11.25 µV (ff_hot, 85 C). The settle bench at ss_cold, run on both layouts with everything else the same, gave a settling error of 0.0037 % against 0.050 %, so the asymmetric wiring had also spoiled the settling, although the cause inside the cell was not traced.
+9. **Noise allowance of the later stages.** kT/C of Cs2 reaches the input first-order shaped and divided by a1, so a1 = 1/4 doubles it to 1.41 µV at 85 C. The allowance for int2, the summer and the comparator in the noise estimate is 1.5 µV in place of 1.0 µV.
+10. **Comparator memory.** The set PMOS of the output latch hung on the regeneration nodes, and their gate charge depended on the D that the latch held, which moved the threshold about 0.3 mV toward the last decision. Each regeneration node now drives two inverters and then a NAND set-reset latch, so each node sees a load that follows only itself. A slow ramp in the comparator bench (±2 mV, 64 decisions up and 64 down, loaded by the real summer) reads a signed hysteresis of +0.031, +0.047 and +0.046 mV at tt, ss_cold and ff_hot with no wrong decision. The comparator has 27 MOS in place of 17.
+11. **Solver tolerance and the comparator.** At the whole-circuit reltol of 1e-3 the same ramp gets 8 of 128 decisions below 0.26 mV wrong (fit −0.244 mV of hysteresis) at tt, against none at 1e-4, so both comparator decks run at 1e-4. The ±1 mV alternation stays right at 1e-3. The whole-circuit decks stay at 1e-3 for their CPU time, so decisions within about 0.3 mV of the threshold are uncertain there. Such a decision is a quantizer error, which the loop shapes like any other, and the mod_dc runs still count exactly 0.625. Without the 25 fF on the regeneration nodes two 0.29 mV decisions came out wrong at tt at reltol 1e-4 and right at 1e-5, so the capacitors stay.
+12. **Whole-circuit stops after the comparator change.** With the new comparator and summer, mod_dc on the schematic stopped 3 times at ss_cold and 5 times at ff_hot. The three stops at ss_cold came about 12 ns after CLK falls, where the decision passes the new inverters. The driver went on from the last mid-phase-2 state each time, the density was exactly 0.625 at both corners, and a cycle cost 2.57 and 2.68 s with two runs on the machine.
