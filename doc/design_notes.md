@@ -111,6 +111,17 @@ ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's 
 
 `make crossings` ran every block bench and a 96-cycle whole-circuit run once at the six crossings of the ranges, and doc/crossings.md holds the result of each run. The block benches and the whole-circuit runs used the resized ota1 with the schematic int1_sc. The comparator and noise benches were run again at all six crossings after the comparator bench gained its breakpoints and the noise bench its corrected estimate, the noise runs on the extracted ota1 and int1_sc (worst 11.29 µV at ss_fastrc_cold, full trim). Every row was then met at every crossing. The first comparator runs missed at four crossings, as item 9 of section 2.3 records.
 
+The settle bench was run again once at the six crossings after its sampling sweep was added, on the schematic ota1 and int1_sc with the bias block and ladder in place, before the bias mirrors were enlarged (`signoff sim benches/crossings.toml settle --corner X --samples 0 --schematic`). doc/crossings.md still holds the earlier runs. Every row was met, as the table below gives.
+
+| crossing | settling (%) | sampling (%) | CAL short (%) | VCMI excursion (mV) | worst sample |
+|---|---|---|---|---|---|
+| ff_hot_low | 0.0219 | 1.72e-4 | 4.1e-6 | 33.1 | INP 0.85 V after VREFN |
+| ss_hot_high | 0.00100 | 2.12e-4 | 6.2e-10 | 30.0 | INP 0.35 V after VREFN |
+| sf_cold_low | 0.00112 | 1.88e-4 | 8.7e-10 | 44.6 | INP 0.65 V after VREFP |
+| fs_cold_low | 0.00108 | 9.7e-5 | 6.5e-10 | 27.8 | INP 0.65 V after VREFP |
+| ss_fastrc_cold | 0.00112 | 3.32e-4 | 1.9e-9 | 53.9 | INP 0.65 V after VREFP |
+| ff_slowrc_hot | 0.00040 | 2.90e-4 | 2.9e-8 | 11.9 | INP 0.35 V after VREFN |
+
 ## 6 Behavioural model
 
 1. Stepping warnings taken as failures. The first model bench stopped on "Dynamic gmin stepping failed" in the settle deck, although ngspice goes on after a failed gmin or source stepping. Only lines that start with "Error", a measure's "failed!" or "out of interval", "timestep too small", "no such vector", "singular matrix", "fatal" and "aborted" now void a deck.
