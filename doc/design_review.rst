@@ -422,7 +422,8 @@ reading of the plan for the conditions of use.
      - Time-outs of about twice each run's measured time: mod_dc 65
        minutes, handover 70, agree 75.
      - The clean-clone CI run with each whole-circuit run's time (README,
-       section 2).
+       section 2). In that run the hand-over run took about 37 minutes and
+       the whole run 67.5 minutes.
    * - W2
      - serious
      - A swing row at ±0.25 V a side cannot hold at 1.08 V with five stacked

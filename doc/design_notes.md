@@ -93,6 +93,8 @@ The hand-over deck now holds 8 cycles of RSTI and search steps of 4 cycles (616 
 
 With the model built, every CI run holds eight whole-circuit runs (mod_dc and agree at three corners, handover and supply), as the plan foresaw. In the clean-clone CI run of the datasheet's section 6 they all started first and ran side by side on the 8 cores, at 3.05 to 3.44 s a cycle, so mod_dc took 27 to 30 minutes of CPU, agree 29 to 32 and handover 33. The 60 cal samples (about 2 minutes each, mostly the trim deck), the three model benches (about 5 minutes each) and the offset and trim benches could only start after them. The rows of modulator.toml took 48 minutes, its three planted faults 4.6 minutes, and the whole run 55 minutes with 391 minutes of user time. The cal bench replaced the offset bench's 60 samples and the trim bench's 10, since its trim deck gives the offset, the step and the weights of every sample, so the sample rows offset_span, offset_sigma, trim_step_samples and trim_weights_samples now hold 20 samples at every corner at no extra cost. The budget of 1.6 s a cycle and the 30 minutes of CI stay out of reach, and cpu_budget stays in signoff/pending with these figures.
 
+After the block benches moved to the loop's conditions, the clean-clone CI run on commit 04e79fe took 67.5 minutes. signoff started the model, agree, noise and settle benches before mod_dc and the hand-over run, so the hand-over run (616 cycles at 3.21 s a cycle, four stops) began about 15 minutes in and set the end of the run together with the swing benches (4.5 to 9 minutes a corner) and the 60 cal samples. The whole-circuit benches have time-outs of 65 (mod_dc), 70 (handover) and 75 minutes (agree), about twice their measured times.
+
 ## 4 Drawn core
 
 ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's generators. Every row of devices has a channel of metal3 tracks above it for the gates and one below it for sources, drains and bulk ties. Metal2 stubs drop from each terminal to its net's track, and metal4 spines on the left join the tracks of one net. The capacitors reach their tracks through metal5 tabs. Cs1 is four and Ci1 sixteen units of 0.625 pF a side in an 8 × 5 core, Cs1 in the middle row and Ci1 in a P/N checkerboard above and below it, so that each of the four groups has its centroid at the array's centre, inside a ring of dummy units. The tracks, spines and tabs of every P net mirror those of its N net (section 9, item 8). The input pair is split into quarters (A B B A over B A A B).
@@ -164,4 +166,5 @@ The block benches were brought to the conditions that the loop meets: the bias b
 9. **Noise allowance of the later stages.** kT/C of Cs2 reaches the input first-order shaped and divided by a1, so a1 = 1/4 doubles it to 1.41 µV at 85 C. The allowance for int2, the summer and the comparator in the noise estimate is 1.5 µV in place of 1.0 µV.
 10. **Comparator memory.** The set PMOS of the output latch hung on the regeneration nodes, and their gate charge depended on the D that the latch held, which moved the threshold about 0.3 mV toward the last decision. Each regeneration node now drives two inverters and then a NAND set-reset latch, so each node sees a load that follows only itself. A slow ramp in the comparator bench (±2 mV, 64 decisions up and 64 down, loaded by the real summer) reads a signed hysteresis of +0.031, +0.047 and +0.046 mV at tt, ss_cold and ff_hot with no wrong decision. The comparator has 27 MOS in place of 17.
 11. **Solver tolerance and the comparator.** At the whole-circuit reltol of 1e-3 the same ramp gets 8 of 128 decisions below 0.26 mV wrong (fit −0.244 mV of hysteresis) at tt, against none at 1e-4, so both comparator decks run at 1e-4. The ±1 mV alternation stays right at 1e-3. The whole-circuit decks stay at 1e-3 for their CPU time, so decisions within about 0.3 mV of the threshold are uncertain there. Such a decision is a quantizer error, which the loop shapes like any other, and the mod_dc runs still count exactly 0.625. Without the 25 fF on the regeneration nodes two 0.29 mV decisions came out wrong at tt at reltol 1e-4 and right at 1e-5, so the capacitors stay.
-12. **Whole-circuit stops after the comparator change.** With the new comparator and summer, mod_dc on the schematic stopped 3 times at ss_cold and 5 times at ff_hot. The three stops at ss_cold came about 12 ns after CLK falls, where the decision passes the new inverters. The driver went on from the last mid-phase-2 state each time, the density was exactly 0.625 at both corners, and a cycle cost 2.57 and 2.68 s with two runs on the machine.
+12. **Whole-circuit stops after the comparator change.** With the new comparator and summer, mod_dc on the schematic stopped 3 times at ss_cold and 5 times at ff_hot. The three stops at ss_cold came about 12 ns after CLK falls, where the decision passes the new inverters. The driver went on from the last mid-phase-2 state each time, the density was exactly 0.625 at both corners, and a cycle cost 2.57 and 2.68 s with two runs on the machine. In the clean-clone CI run on commit 04e79fe, with ota1 and int1_sc extracted, mod_dc and agree stopped twice each at tt and never at ss_cold or ff_hot, and the hand-over run four times, with every density exact.
+13. **Trim weights on the mismatch samples.** In the same CI run the largest bit weight error over the 20 mismatch samples reached 0.337 steps at ss_cold and 0.308 at ff_hot (0.247 at tt), against the project row's 0.25 and 0.19 before these changes. The samples above 0.25 have front-end offsets of 0.24 to 0.39 mV, but sample 12 at ss_cold gives 0.225 steps at −0.14 mV, so the error does not follow the offset alone. The searched code and the residual offset are unaffected (0.251 mV at worst against 0.5 mV). The cause was not traced, and the row stands in signoff/pending with its figure.
