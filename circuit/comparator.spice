@@ -6,7 +6,7 @@
 
 * StrongARM, evaluates while PHC is high
 XM1  tail PHC  VSS  VSS sg13_lv_nmos w=1u   l=0.25u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
-XM2  xp   YP   tail VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u $ input pair, small so that kickback on the 540 fF top plates stays near 0.1 mV
+XM2  xp   YP   tail VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u $ input pair, small to limit kickback on the summer top plates
 XM3  xn   YN   tail VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XM4  sp   sn   xp   VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XM5  sn   sp   xn   VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
