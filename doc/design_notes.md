@@ -167,4 +167,4 @@ The block benches were brought to the conditions that the loop meets: the bias b
 10. **Comparator memory.** The set PMOS of the output latch hung on the regeneration nodes, and their gate charge depended on the D that the latch held, which moved the threshold about 0.3 mV toward the last decision. Each regeneration node now drives two inverters and then a NAND set-reset latch, so each node sees a load that follows only itself. A slow ramp in the comparator bench (±2 mV, 64 decisions up and 64 down, loaded by the real summer) reads a signed hysteresis of +0.031, +0.047 and +0.046 mV at tt, ss_cold and ff_hot with no wrong decision. The comparator has 27 MOS in place of 17.
 11. **Solver tolerance and the comparator.** At the whole-circuit reltol of 1e-3 the same ramp gets 8 of 128 decisions below 0.26 mV wrong (fit −0.244 mV of hysteresis) at tt, against none at 1e-4, so both comparator decks run at 1e-4. The ±1 mV alternation stays right at 1e-3. The whole-circuit decks stay at 1e-3 for their CPU time, so decisions within about 0.3 mV of the threshold are uncertain there. Such a decision is a quantizer error, which the loop shapes like any other, and the mod_dc runs still count exactly 0.625. Without the 25 fF on the regeneration nodes two 0.29 mV decisions came out wrong at tt at reltol 1e-4 and right at 1e-5, so the capacitors stay.
 12. **Whole-circuit stops after the comparator change.** With the new comparator and summer, mod_dc on the schematic stopped 3 times at ss_cold and 5 times at ff_hot. The three stops at ss_cold came about 12 ns after CLK falls, where the decision passes the new inverters. The driver went on from the last mid-phase-2 state each time, the density was exactly 0.625 at both corners, and a cycle cost 2.57 and 2.68 s with two runs on the machine. In the clean-clone CI run on commit 04e79fe, with ota1 and int1_sc extracted, mod_dc and agree stopped twice each at tt and never at ss_cold or ff_hot, and the hand-over run four times, with every density exact.
-13. **Trim weights on the mismatch samples.** In the same CI run the largest bit weight error over the 20 mismatch samples reached 0.337 steps at ss_cold and 0.308 at ff_hot (0.247 at tt), against the project row's 0.25 and 0.19 before these changes. The samples above 0.25 have front-end offsets of 0.24 to 0.39 mV, but sample 12 at ss_cold gives 0.225 steps at −0.14 mV, so the error does not follow the offset alone. The searched code and the residual offset are unaffected (0.251 mV at worst against 0.5 mV). The cause was not traced, and the row stands in signoff/pending with its figure.
+13. **Trim weights on the mismatch samples.** In the same CI run the largest bit weight error over the 20 mismatch samples reached 0.337 steps at ss_cold and 0.308 at ff_hot (0.247 at tt), against the project row's 0.25 and 0.19 before these changes. The samples above 0.25 have front-end offsets of 0.24 to 0.39 mV, but sample 12 at ss_cold gives 0.225 steps at −0.14 mV, so the error does not follow the offset alone. In sample 9 at ss_cold the largest error is on bit 5, whose two signs measure 15.83 and −15.57 mV against 32 steps of 0.489 mV (15.66 mV), a split of 1.7 % that the other bits share in proportion (cal bench's trim deck, model_trim.log of that sample). The searched code and the residual offset are unaffected (0.251 mV at worst against 0.5 mV). The cause was not traced, and the row stands in signoff/pending with its figure.
