@@ -87,7 +87,7 @@ The table is signoff's own, from the clean-clone run of `make test` on commit 04
 
 <!-- results end -->
 
-The run took 67.5 minutes. Every row of the specification was met, the stretch row sndr_stretch is missed (80.45 dB at worst, model at ff_hot, against 84), and the configuration of the drawn cells (signoff/int1.toml) ended SIGNOFF PASS. One project row was missed: trim_weights_samples, the largest bit weight error over the 60 mismatch samples, reached 0.337 steps at ss_cold and 0.308 at ff_hot against 0.25, although the residual offset after calibration stays within 0.251 mV. It stands in signoff/pending with its figure, so the verdict of the modulator configuration is SIGNOFF OPEN until it is mended. That verdict was not seen in a run, since the pending row was added after the run. All four planted faults were caught: the trim polarity slip (trim_step), Ci1 drawn at half size (offset_a1), the search threshold compared the wrong way in sdm_cal (logic_bench), and, in signoff/int1.toml, a Cs1 unit wired to the other side's summing node (LVS).
+The run took 67.5 minutes. Every row of the specification was met, the stretch row sndr_stretch is missed (80.45 dB at worst, model at ff_hot, against 84), and the configuration of the drawn cells (signoff/int1.toml) ended SIGNOFF PASS. One project row was missed: trim_weights_samples, the largest bit weight error over the 60 mismatch samples, reached 0.337 steps at ss_cold and 0.308 at ff_hot against 0.25, although the residual offset after calibration stays within 0.251 mV. It stands in signoff/pending with its figure, so the verdict of the modulator configuration is SIGNOFF OPEN until it is mended. A second clean-clone run of .ci/run on commit 328039a, with that row pending, gave the same figures, SIGNOFF PASS for signoff/int1.toml and SIGNOFF OPEN for signoff/modulator.toml, exit status 0, in 81 minutes. All four planted faults were caught: the trim polarity slip (trim_step), Ci1 drawn at half size (offset_a1), the search threshold compared the wrong way in sdm_cal (logic_bench), and, in signoff/int1.toml, a Cs1 unit wired to the other side's summing node (LVS).
 
 The whole-circuit runs went side by side in the same CI run, one thread each, as the table below shows, with the stops met on the way and the CPU time over every attempt. The CPU budget of 1.6 s a cycle and the 30 minutes that CI aims at stay in signoff/pending as out of reach (design notes, section 3).
 
