@@ -7,6 +7,20 @@ XM1    Y     A     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.
 XM2    Y     A     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
 .ends trim_inv
 
+.subckt trim_nand2 VDD VSS A B Y
+XM1    Y     A     X     VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
+XM2    X     B     VSS   VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
+XM3    Y     A     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
+XM4    Y     B     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
+.ends trim_nand2
+
+.subckt trim_nor2 VDD VSS A B Y
+XM1    Y     A     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
+XM2    Y     B     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
+XM3    X     A     VDD   VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u   pd=3.08u
+XM4    Y     B     X     VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u   pd=3.08u
+.ends trim_nor2
+
 .subckt trim VDD VSS SUMP SUMN VCM VCMI VTP VTN PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB
 + TSIGN TMAG0 TMAG1 TMAG2 TMAG3 TMAG4 TMAG5
 
@@ -25,6 +39,17 @@ XI11    VDD VSS TMAG4 MAGB4 trim_inv
 XI12    VDD VSS MAGB4 MAG4 trim_inv
 XI13    VDD VSS TMAG5 MAGB5 trim_inv
 XI14    VDD VSS MAGB5 MAG5 trim_inv
+
+* While bit 5 is off, the units of bit 4 join the summing node in phase 2 even
+* when they do not step, with their bottom plates held at VCM. A joined unit
+* carries the OTA offset as well as its trim, so the codes of one bit alone
+* then differ from code 32 by at most 16 joined units in place of 32, which
+* halves that offset's share in the bit weights for half the kT/C that a
+* constant count would add.
+XG9    VDD VSS MAGB4 MAG5 CONN4 trim_nand2 $ joins while active or while bit 5 is off
+XG10   VDD VSS MAG4 MAG5 ZERO4 trim_nor2 $ joins with a zero step
+XI23   VDD VSS CONN4 CONNB4 trim_inv
+XI24   VDD VSS ZERO4 ZEROB4 trim_inv
 
 * tap select and shared plates, P side
 XMP1   TAPP  SIGNB VTN   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u $ VTN for TSIGN = 0
@@ -53,9 +78,11 @@ XMP19  UTP2  MAGB2 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.
 XMP20  UTP3  MAG3  TOPP  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMP21  UBP3  MAGB3 BOTP  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMP22  UTP3  MAGB3 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
-XMP23  UTP4  MAG4  TOPP  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMP23  UTP4  CONN4  TOPP  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u $ joins while active or while bit 5 is off
 XMP24  UBP4  MAGB4 BOTP  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMP25  UTP4  MAGB4 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
+XMP25  UTP4  CONNB4 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
+XMPZ4A  UBP4  ZERO4 VCM   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u $ holds a joined idle bottom plate at VCM
+XMPZ4B  UBP4  ZEROB4 VCM  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
 XMP26  UTP5  MAG5  TOPP  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMP27  UBP5  MAGB5 BOTP  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP28  UTP5  MAGB5 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
@@ -150,9 +177,11 @@ XMN19  UTN2  MAGB2 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.
 XMN20  UTN3  MAG3  TOPN  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMN21  UBN3  MAGB3 BOTN  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMN22  UTN3  MAGB3 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
-XMN23  UTN4  MAG4  TOPN  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMN23  UTN4  CONN4  TOPN  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMN24  UBN4  MAGB4 BOTN  VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMN25  UTN4  MAGB4 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
+XMN25  UTN4  CONNB4 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
+XMNZ4A  UBN4  ZERO4 VCM   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
+XMNZ4B  UBN4  ZEROB4 VCM  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
 XMN26  UTN5  MAG5  TOPN  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMN27  UBN5  MAGB5 BOTN  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMN28  UTN5  MAGB5 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u

@@ -499,3 +499,59 @@ feedback factors were found sound. The findings and their handling are below.
        residual budget is 0.41 mV.
      - None in the design. The residual is still within 0.5 mV.
      - Bench ``cal`` at every corner (row ``residual_offset``).
+
+7 Change of the trim units
+==========================
+
+The architecture lets an inactive trim unit keep both plates at rest, so that
+only stepping units add kT/C. The trim now joins the units of bit 4 while bit 5
+is off, whether they step or not (design notes, section 9, item 13), which the
+architecture did not foresee. The change was checked against the
+specification and the architecture by hand and by the runs named below; no
+separate review was held. The points raised and their handling are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 24 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - G1
+     - serious
+     - Every joined unit carries the first OTA's offset, so with a count of
+       joined units that follows the code the two signs of a bit part by
+       2·Vos/(VTP − VTN). On the mismatch samples the worst bit weight error
+       reached 0.337 steps against 0.25.
+     - The units of bit 4 join with a zero step while bit 5 is off, so a
+       code of one bit alone differs from code 32 by at most 16 joined
+       units in place of 32.
+     - Bench ``cal`` (row ``trim_weights_samples``) and bench ``trim``
+       (row ``trim_weights``) at every corner.
+   * - G2
+     - moderate
+     - 16 joined units at code 32 add their kT/C and raise the OTA noise
+       gain, so the noise in use rises about halfway toward the full-trim
+       figure (9.59 to 10.41 µV at ff_hot, 85 C). Joining all idle units
+       would meet the row with more margin but gives the full-trim noise
+       at every code.
+     - Half the count was chosen. The noise row is judged at full trim,
+       which is the worst case and is unchanged.
+     - Bench ``noise`` at every corner, both cases; bench ``model`` judges
+       the SNDR at code 32 and at full trim.
+   * - G3
+     - minor
+     - The joined units enlarge the summing-node capacitance in phase 2 at
+       code 32, which lowers the feedback factor there.
+     - None in the design. The settle and ota1 benches run at code 32,
+       so they now carry the 16 joined units.
+     - Benches ``settle`` and ``ota1`` at every corner.
+   * - G4
+     - minor
+     - The front-end offset grows by the joined units' share of the OTA
+       offset.
+     - None. The offsets stay far inside the trim span.
+     - Bench ``cal`` (rows ``offset_span``, ``offset_sigma`` and
+       ``residual_offset``) at every corner.

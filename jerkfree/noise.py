@@ -27,8 +27,11 @@ SWEEP_TO = 10e9
 LATER_STAGES = 1.5e-6
 TRIM_BITS = 6
 
+# "bits" are the trim bits whose units join the summing node in phase 2. At
+# code 32 no unit steps, but the units of bit 4 still join with their bottom
+# plates at VCM (trim block), so they carry charge and add kT/C.
 CASES = {
-    "code32": {"tsign": 0, "tmag5": 0, "bits": ()},
+    "code32": {"tsign": 0, "tmag5": 0, "bits": (4,)},
     "fulltrim": {"tsign": 1, "tmag5": 1, "bits": (5,)},
 }
 SAMPLING_CELL = "int1_sc"

@@ -62,7 +62,7 @@ CLK high is phase 1. The clock generator makes two non-overlapping phases with e
 
 ### 4.2 Offset trim
 
-Each active trim unit has its top plate at VCMI in phase 1 and on the summing node in phase 2. Its bottom plate moves from VCM to VTN (P side) or VTP (N side) for a positive trim. The trim code c runs from 0 to 63 and adds (c − 32) × 0.5 mV to the input.
+Each active trim unit has its top plate at VCMI in phase 1 and on the summing node in phase 2. Its bottom plate moves from VCM to VTN (P side) or VTP (N side) for a positive trim. While bit 5 is off, the units of bit 4 join the summing node in phase 2 even when they do not step, with their bottom plates held at VCM. A joined unit carries the first OTA's offset into the integrator as well as its step, and this halves that offset's share in the bit weights (design notes, section 9, item 13). The noise at code 32 lies between the figure without joined units and the full-trim figure. The trim code c runs from 0 to 63 and adds (c − 32) × 0.5 mV to the input.
 
 | code c | TSIGN | TMAG | trim at the input |
 |---|---|---|---|

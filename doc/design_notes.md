@@ -167,4 +167,5 @@ The block benches were brought to the conditions that the loop meets: the bias b
 10. **Comparator memory.** The set PMOS of the output latch hung on the regeneration nodes, and their gate charge depended on the D that the latch held, which moved the threshold about 0.3 mV toward the last decision. Each regeneration node now drives two inverters and then a NAND set-reset latch, so each node sees a load that follows only itself. A slow ramp in the comparator bench (±2 mV, 64 decisions up and 64 down, loaded by the real summer) reads a signed hysteresis of +0.031, +0.047 and +0.046 mV at tt, ss_cold and ff_hot with no wrong decision. The comparator has 27 MOS in place of 17.
 11. **Solver tolerance and the comparator.** At the whole-circuit reltol of 1e-3 the same ramp gets 8 of 128 decisions below 0.26 mV wrong (fit −0.244 mV of hysteresis) at tt, against none at 1e-4, so both comparator decks run at 1e-4. The ±1 mV alternation stays right at 1e-3. The whole-circuit decks stay at 1e-3 for their CPU time, so decisions within about 0.3 mV of the threshold are uncertain there. Such a decision is a quantizer error, which the loop shapes like any other, and the mod_dc runs still count exactly 0.625. Without the 25 fF on the regeneration nodes two 0.29 mV decisions came out wrong at tt at reltol 1e-4 and right at 1e-5, so the capacitors stay.
 12. **Whole-circuit stops after the comparator change.** With the new comparator and summer, mod_dc on the schematic stopped 3 times at ss_cold and 5 times at ff_hot. The three stops at ss_cold came about 12 ns after CLK falls, where the decision passes the new inverters. The driver went on from the last mid-phase-2 state each time, the density was exactly 0.625 at both corners, and a cycle cost 2.57 and 2.68 s with two runs on the machine. In the clean-clone CI run on commit 04e79fe, with ota1 and int1_sc extracted, mod_dc and agree stopped twice each at tt and never at ss_cold or ff_hot, and the hand-over run four times, with every density exact.
-13. **Trim weights on the mismatch samples.** In the same CI run the largest bit weight error over the 20 mismatch samples reached 0.337 steps at ss_cold and 0.308 at ff_hot (0.247 at tt), against the project row's 0.25 and 0.19 before these changes. The samples above 0.25 have front-end offsets of 0.24 to 0.39 mV, but sample 12 at ss_cold gives 0.225 steps at −0.14 mV, so the error does not follow the offset alone. In sample 9 at ss_cold the largest error is on bit 5, whose two signs measure 15.83 and −15.57 mV against 32 steps of 0.489 mV (15.66 mV), a split of 1.7 % that the other bits share in proportion (cal bench's trim deck, model_trim.log of that sample). The searched code and the residual offset are unaffected (0.251 mV at worst against 0.5 mV). The cause was not traced, and the row stands in signoff/pending with its figure.
+13. **Trim weights on the mismatch samples.** In the clean-clone CI run on commit 04e79fe the largest bit weight error over the 20 mismatch samples reached 0.337 steps at ss_cold and 0.308 at ff_hot (0.247 at tt), against the project row's 0.25 and 0.19 before the changes above. In sample 9 at ss_cold the two signs of bit 5 measured 15.83 and −15.57 mV against 32 steps of 0.489 mV, a split of 1.7 % that the other bits shared in proportion. Cause: a trim unit that joins the summing node in phase 2 carries the OTA's own offset as well as its tap step, so each joined unit adds −Cu·Vos to the charge whatever the sign, and the weights of the two signs part by 2·Vos/(VTP − VTN). Read at the end of phase 2 in copies of those samples' trim decks with the summing nodes measured, the summing nodes differed by +0.345 mV (ss_cold sample 9) and −0.22 mV (ff_hot sample 6), which gives splits of 1.5 % and 1.0 % on the 45 mV tap; with 32 units on bit 5 that is about 0.7 steps of error for each mV of OTA offset. Running the same two decks at reltol 1e-5 in place of 1e-4 changed the errors by less than 0.004 steps, so it is not solver error. The row was met at 0.19 before the bias block's current came to the block benches (6.2 µA at ss_cold) and int1_sc was redrawn, which changed the samples' OTA offsets; which of the two moved them most was not traced. Fix: while bit 5 is off, the units of bit 4 join the summing node in phase 2 even when they do not step, with their bottom plates held at VCM, so a code of one bit alone differs from code 32 by at most 16 joined units in place of 32. The trim gains a NAND2, a NOR2 and two inverters, and a transmission gate a side (schematic only, the trim block is not drawn). Two counts were tried on the mismatch samples with the cal bench (`signoff sim` at one corner, 20 samples each). With the idle units of bits 0 to 4 all joining, so that 31 or 32 units join at every code, the worst error fell to 0.163 steps at ss_cold and 0.174 at ff_hot, but the noise estimate at code 32 rose from 9.59 to 11.12 µV (ff_hot, 85 C), the full-trim figure, and the model's lowest SNDR record at ff_hot fell from 80.46 to 80.06 dB because the code-32 records then carry full-trim noise as well. With bit 4 alone joining, the worst error is 0.119 steps at tt, 0.192 at ss_cold and 0.229 at ff_hot (ff_hot sample 10), and the estimate at code 32 is 10.41 µV, while full trim stays at 11.25 µV and still sets the noise row. The second was kept, because it meets the row at every sample for half the noise cost in use. Both the residual offset (0.262 mV at worst) and the trim step stay met, and the model bench at ff_hot gives the same lowest SNDR record as before (80.46 dB, full trim). The front-end offset now includes the 16 joined units' share of the OTA offset, which the search cancels like the rest.
+14. **Where the OTA offset comes from.** An operating-point Monte Carlo of the schematic ota1 (unity-gain fixture with a 0.2 V level shift and an ideal common-mode servo, bias block in place, 400 samples, run once outside the project's benches, with the kit's mismatch models) gave an input offset sigma of 0.140 mV at ss_cold, 0.131 mV at tt and 0.132 mV at ff_hot. With mismatch left on one device pair at a time at ss_cold, the input pair gave 0.069 mV, the CMC devices XM12/XM13 0.071 mV, the sink cascodes XM14/XM15 0.068 mV, the sinks XM10/XM11 0.041 mV and the PMOS sources XM4/XM5 0.015 mV. The cascodes count this much because the sinks below them sit below saturation (item 4), so a cascode's threshold moves the sink's current. At ff_hot half of the input pair's share (0.064 of 0.087 mV) comes from the kit's length mismatch, which the model applies once to the whole 144-finger device. Sinks and CMC devices at 2.25 times the area and cascodes at 64/2 µm cut the sigma to 0.099, 0.104 and 0.110 mV at the three corners in the same Monte Carlo, but that resize was not taken: it moves the drawn ota1 and would cut the offset's share in the trim weights by only about a quarter.
