@@ -10,7 +10,7 @@ MAIN    := signoff/modulator.toml
 B       ?=
 C       ?= tt
 
-.PHONY: all deps layout extract plot plots demo handover cosim test pytest signoff bench crossings clean
+.PHONY: all deps layout extract plot plots demo handover overload sixdb cosim test pytest signoff bench crossings clean
 
 all: test
 
@@ -70,6 +70,34 @@ handover: deps
 	$(call environment,build/handover) $(RUN) --cycles 616 \
 	  --density density_err_pct:0.375:104:512 --waveform handover.txt
 	$(PYTHON) -m jerkfree.demo build/handover/handover.txt build/handover.png
+
+# ------------------------------------------------------------------------------
+# overload and -6 dBFS runs at ss_cold, outside CI
+# ------------------------------------------------------------------------------
+
+define setup_ss_cold
+	rm -rf $(1) && mkdir -p $(1)
+	cat $(LEAVES:%=circuit/%.spice) > $(1)/cells.spice
+	printf '%s\n' ".lib $(MODELS)/models/cornerMOSlv.lib mos_ss" ".lib $(MODELS)/models/cornerRES.lib res_wcs" \
+	  ".lib $(MODELS)/models/cornerCAP.lib cap_wcs" ".option method=gear" ".temp -40" ".param vdd=1.08" > $(1)/header.spice
+	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" $(patsubst %,"osdi %",$(wildcard $(MODELS)/osdi/*.osdi)) > $(1)/.spiceinit
+endef
+
+environment_ss_cold = SIGNOFF_DIR=$(1) SIGNOFF_HEADER=$(abspath $(1))/header.spice SIGNOFF_NETLIST=$(abspath $(1))/cells.spice SIGNOFF_VDD=1.08
+OVERLOAD := $(PYTHON) -m jerkfree.overload
+
+# +0.6 V for 64 cycles after the reset, then +0.125 V with 128 cycles allowed
+# for recovery and 512 counted, 712 cycles in all (about 40 minutes of one thread).
+overload: deps
+	$(call setup_ss_cold,build/overload)
+	$(call environment_ss_cold,build/overload) $(OVERLOAD) run benches/overload.sp --cycles 712 --waveform overload.txt
+	$(OVERLOAD) step build/overload/overload.txt --deck benches/overload.sp --allowance 128 --count 512 --expect 0.625
+
+# -6 dBFS at 2 kHz for 784 cycles (about 40 minutes), beside the ideal loop on the same samples.
+sixdb: deps
+	$(call setup_ss_cold,build/sixdb)
+	$(call environment_ss_cold,build/sixdb) $(OVERLOAD) run benches/sixdb.sp --cycles 784 --waveform sixdb.txt
+	$(OVERLOAD) sine build/sixdb/sixdb.txt --deck benches/sixdb.sp
 
 # sdm_cal runs in Icarus through d_cosim with its search shortened by its
 # parameters (steps of 36 cycles), then 128 cycles are counted after READY.

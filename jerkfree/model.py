@@ -2,6 +2,7 @@
 # model.py    behavioural model of the CIFF modulator loop
 # ------------------------------------------------------------------------------
 
+import bisect
 import math
 
 import numpy as np
@@ -58,6 +59,18 @@ PARAMETERS = {
     "noise_flicker_uvrms":      ("uV",   "flicker input noise from 1 Hz to the band edge"),
 }
 
+# Conditions of use, each optional. Without them the loop runs as above, with
+# no compression, no limit and a perfect input sample.
+OPTIONAL = {
+    "ota1_swing_gain":  ("mV, dB", "first OTA incremental DC gain against output swing a side"),
+    "ota2_swing_gain":  ("mV, dB", "second OTA incremental DC gain against output swing a side"),
+    "x1_limits_mv":     ("mV",     "lowest and highest x1 a side"),
+    "x2_limits_mv":     ("mV",     "lowest and highest x2 a side"),
+    "input_gain_error": ("V, 1",   "shortfall of the sampled input, against the differential input"),
+}
+TABLE_KEYS = {"ota1_swing_gain": ("swing_mv", "gain_db"), "ota2_swing_gain": ("swing_mv", "gain_db"),
+              "input_gain_error": ("input_v", "error")}
+
 POSITIVE = {"cs1_pf", "ci1_pf", "cs2_pf", "ci2_pf", "summer_u_pf", "summer_x1_pf", "summer_x2_pf",
             "summer_total_pf", "ota1_gain_db", "ota1_crossover_mhz", "ota1_slew_v_per_us",
             "ota2_gain_db", "ota2_crossover_mhz", "integrate_ns", "reference_v", "a1"}
@@ -102,16 +115,54 @@ def _number(name, value):
     return float(value)
 
 
+def _table(name, value):
+    """Two equal lists, the first rising strictly, as a dict of float lists."""
+    keys = TABLE_KEYS[name]
+    if not isinstance(value, dict) or set(value) != set(keys):
+        raise ModelError(f"{name} needs exactly {keys[0]!r} and {keys[1]!r} lists")
+    columns = []
+    for key in keys:
+        if not isinstance(value[key], (list, tuple)):
+            raise ModelError(f"{name}.{key} is not a list")
+        columns.append([_number(f"{name}.{key}", item) for item in value[key]])
+    if len(columns[0]) != len(columns[1]) or len(columns[0]) < 2:
+        raise ModelError(f"{name} needs two lists of the same length, at least 2")
+    if any(not math.isfinite(item) for column in columns for item in column):
+        raise ModelError(f"{name} holds an infinite value")
+    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise ModelError(f"{name}.{keys[0]} must rise strictly")
+    return dict(zip(keys, columns))
+
+
+def _optional(name, value):
+    if name in TABLE_KEYS:
+        table = _table(name, value)
+        if name.endswith("swing_gain") and not table["swing_mv"][0] <= 0 <= table["swing_mv"][-1]:
+            raise ModelError(f"{name} must reach both sides of zero swing")
+        if name == "input_gain_error" and any(abs(error) >= 1 for error in table["error"]):
+            raise ModelError("input_gain_error holds an error of 100 % or more")
+        return table
+    if not isinstance(value, (list, tuple)) or len(value) != 2:
+        raise ModelError(f"{name} needs the lowest and the highest value")
+    low, high = (_number(name, item) for item in value)
+    if not (math.isfinite(low) and math.isfinite(high) and low < 0 < high):
+        raise ModelError(f"{name} must hold a finite negative and a finite positive limit")
+    return [low, high]
+
+
 def checked(parameters):
     """A copy of parameters with every value tested; anything missing, extra or garbled raises."""
     if not isinstance(parameters, dict):
         raise ModelError("parameters must be a dict")
     missing = sorted(set(PARAMETERS) - set(parameters))
-    extra = sorted(set(parameters) - set(PARAMETERS))
+    extra = sorted(set(parameters) - set(PARAMETERS) - set(OPTIONAL))
     if missing or extra:
         raise ModelError(f"parameters missing {missing}, unknown {extra}")
     result = {}
     for name, value in parameters.items():
+        if name in OPTIONAL:
+            result[name] = _optional(name, value)
+            continue
         if name == "trim_weights_mv":
             if not isinstance(value, dict) or set(value) != {"p", "n"}:
                 raise ModelError("trim_weights_mv needs exactly 'p' and 'n' lists")
@@ -158,6 +209,28 @@ def leaky_integrator(gain_db, sampling, integrating, parasitic):
     load = 1 + (1 + parasitic / integrating) / gain
     total = 1 + (1 + (sampling + parasitic) / integrating) / gain
     return load / total, ratio / total
+
+
+def interpolated(points, values, position):
+    """Linear interpolation in a table, held at its ends."""
+    index = bisect.bisect_right(points, position)
+    if index == 0:
+        return values[0]
+    if index == len(points):
+        return values[-1]
+    start, end = points[index - 1], points[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (position - start) / (end - start)
+
+
+def swing_gain_db(table, swing_mv):
+    """Incremental gain at a swing a side, the lower of the two output polarities.
+
+    The OTA DC gain falls as the output leaves its centre (SIMSIDES User
+    Guide, section 2.3.1, Table 2.2, finite and nonlinear OTA DC gain).
+    """
+    size = abs(swing_mv)
+    return min(interpolated(table["swing_mv"], table["gain_db"], size),
+               interpolated(table["swing_mv"], table["gain_db"], -size))
 
 
 def settled(step, tau, slew, time):
@@ -216,10 +289,19 @@ class Modulator:
         p = self.parameters
 
         # coefficients, capacitor ratios and finite gain
-        self.p1, gain1 = leaky_integrator(p["ota1_gain_db"], p["cs1_pf"], p["ci1_pf"], p["cp1_pf"])
+        self.p1, self.gain1 = leaky_integrator(p["ota1_gain_db"], p["cs1_pf"], p["ci1_pf"], p["cp1_pf"])
         # a1 is measured on the transistors and holds the gain error already
         self.g1 = p["a1"]
         self.p2, self.g2 = leaky_integrator(p["ota2_gain_db"], p["cs2_pf"], p["ci2_pf"], p["cp2_pf"])
+
+        # conditions of use, x in differential volts
+        self.swing1 = p.get("ota1_swing_gain")
+        self.swing2 = p.get("ota2_swing_gain")
+        self.limits1 = [limit / 500 for limit in p.get("x1_limits_mv", [-math.inf, math.inf])]
+        self.limits2 = [limit / 500 for limit in p.get("x2_limits_mv", [-math.inf, math.inf])]
+        self.input_error = p.get("input_gain_error")
+
+        # summer weights
         self.ku = p["summer_u_pf"] / p["summer_total_pf"]
         self.k1 = p["summer_x1_pf"] / p["summer_total_pf"]
         self.k2 = p["summer_x2_pf"] / p["summer_total_pf"]
@@ -244,6 +326,36 @@ class Modulator:
         self.frontend = -p["offset_mv"] * 1e-3
         self.reference = p["reference_v"]
         self.reset()
+
+    def first_coefficients(self):
+        """Pole and gain of int1 at the present x1."""
+        if self.swing1 is None:
+            return self.p1, self.g1
+        p = self.parameters
+        gain_db = swing_gain_db(self.swing1, 500 * self.x1)
+        pole, gain = leaky_integrator(gain_db, p["cs1_pf"], p["ci1_pf"], p["cp1_pf"])
+        # a1 was measured near zero swing, so only the change of gain error is applied
+        return pole, self.g1 * gain / self.gain1
+
+    def second_coefficients(self):
+        """Pole and gain of int2 at the present x2."""
+        if self.swing2 is None:
+            return self.p2, self.g2
+        p = self.parameters
+        gain_db = swing_gain_db(self.swing2, 500 * self.x2)
+        return leaky_integrator(gain_db, p["cs2_pf"], p["ci2_pf"], p["cp2_pf"])
+
+    def sample(self, u_volts):
+        """The input as Cs1 holds it at the end of phase 1.
+
+        The input gate's resistance follows the input level, so the sample
+        falls short by a level-dependent part (SIMSIDES User Guide, section
+        2.3.1, Table 2.2, nonlinear switch on-resistance).
+        """
+        if self.input_error is None:
+            return u_volts
+        table = self.input_error
+        return u_volts * (1 - interpolated(table["input_v"], table["error"], u_volts))
 
     def feedback(self, trim_pf):
         p = self.parameters
@@ -287,13 +399,19 @@ class Modulator:
 
         # phase 2: both integrators
         dac = self.reference if self.bit else -self.reference
-        sampled = (0.0 if self.cal else u_volts) + self.frontend + self.trim_at[self.code]
+        sampled = (0.0 if self.cal else self.sample(u_volts)) + self.frontend + self.trim_at[self.code]
         if self.noise:
             sampled += self.next_noise()
-        step1 = (self.p1 - 1) * self.x1 + self.g1 * (sampled - dac)
-        step2 = (self.p2 - 1) * self.x2 + self.g2 * self.x1
+        p1, g1 = self.first_coefficients()
+        p2, g2 = self.second_coefficients()
+        step1 = (p1 - 1) * self.x1 + g1 * (sampled - dac)
+        step2 = (p2 - 1) * self.x2 + g2 * self.x1
         self.x1 += settled(step1, self.tau1_at[self.code], self.slew1, self.time)
         self.x2 += settled(step2, self.tau2, math.inf, self.time)
+
+        # output swing limits (SIMSIDES User Guide, section 2.3.1, Table 2.3, output swing)
+        self.x1 = min(max(self.x1, self.limits1[0]), self.limits1[1])
+        self.x2 = min(max(self.x2, self.limits2[0]), self.limits2[1])
         return self.bit
 
     def run(self, inputs):

@@ -26,6 +26,8 @@ DECKS = {
     "comparator_offset": "benches/comparator_offset.sp",
     "noise":             "benches/noise.sp",
     "mod_dc":            "benches/mod_dc.sp",
+    "swing1":            "benches/swing1.sp",
+    "swing2":            "benches/swing2.sp",
 }
 LEVELS = ("circuit/int1.spice", "circuit/int2.spice", "circuit/sdm.spice")
 DECK_TIMEOUT = 3600
@@ -43,6 +45,30 @@ SEEDS     = 8
 PEAK_LEVELS = (-6.0, -4.0, -3.0, -2.0, -1.5, -1.0, -0.5)
 PEAK_TONES  = (131.0, 263.0, 523.0, 787.0, 1049.0, 1301.0, 1567.0, 1901.0)
 PEAK_TOP    = {"x1": -0.5, "x2": -1.0}
+
+# SNDR against level at code 32
+LEVELS_DBFS = (-60.0, -40.0, -20.0, -10.0, -6.0, -3.0, -1.0, 0.0)
+
+# overload, then the -6 dBFS tone
+OVERLOAD_V      = 0.6
+OVERLOAD_CYCLES = 2000
+RECOVERY_RECORD = 2048
+
+# swing and settle deck output
+SWING_HEADER   = "swing a side (mV)   gain (dB)   output CM error (mV)"
+SWING_END      = "gain at -S"
+SWING_TROUBLE  = re.compile(r"(?m)^.*(servo missed|bisection missed|no gain_db).*$")
+SAMPLE_LINE    = re.compile(r"^\s*sweep sample (\d+): INP (\S+) V, error (\S+) %\s*$")
+SAMPLE_COUNT   = 42
+INPUT_COMMON_V = 0.6
+FULL_SCALE_V   = 0.5
+
+# Below 20 dB the output devices of the OTA are in triode and its output moves
+# by less than ten times its input, so the output is taken as stopped where the
+# gain crosses this floor. Beyond the last row of a table nothing is known of
+# the OTA, whose cascodes are already leaving saturation there (2 to 5 dB less
+# gain for each 25 mV), and the output is held at that row.
+GAIN_FLOOR_DB = 20.0
 
 # whole circuit at +1/4 full scale, as the mod_dc bench counts it
 AGREE_INPUT  = 0.125
@@ -90,23 +116,184 @@ def deck_text(deck, header, netlist, title):
     return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
 
 
-def run_deck(bench, folder, header, netlist, settings=()):
-    """Figures of one block deck, run in folder; any ngspice trouble raises."""
+def start_deck(bench, folder, header, netlist, settings=()):
     text = deck_text(DECKS[bench], header, netlist, f"{bench} for the model")
     if settings:
         text = wholerun.override(text, settings)
     path = Path(folder) / f"model_{bench}.sp"
     path.write_text(text)
-    start = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=DECK_TIMEOUT)
-    log = done.stdout + done.stderr
-    (Path(folder) / f"model_{bench}.log").write_text(log)
-    trouble = TROUBLE.search(log)
-    if done.returncode or trouble:
-        raise BenchError(f"ngspice failed on {path.name}: {trouble[0].strip() if trouble else done.returncode}")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    return bench, process, time.monotonic()
+
+
+def finish_deck(folder, started):
+    """Printed output of a started deck; any ngspice trouble raises."""
+    bench, process, start = started
+    try:
+        stdout, stderr = process.communicate(timeout=DECK_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
+        raise
+    (Path(folder) / f"model_{bench}.log").write_text(stdout + stderr)
+    trouble = TROUBLE.search(stdout + stderr)
+    if process.returncode or trouble:
+        raise BenchError(f"ngspice failed on model_{bench}.sp: "
+                         f"{trouble[0].strip() if trouble else process.returncode}")
     print(f"note: {bench} deck took {time.monotonic() - start:.0f} s")
-    return read_figures(done.stdout)
+    return stdout
+
+
+def deck_output(bench, folder, header, netlist, settings=()):
+    return finish_deck(folder, start_deck(bench, folder, header, netlist, settings))
+
+
+def run_deck(bench, folder, header, netlist, settings=()):
+    """Figures of one block deck, run in folder; any ngspice trouble raises."""
+    return read_figures(deck_output(bench, folder, header, netlist, settings))
+
+
+# ------------------------------------------------------------------------------
+# integrator swing and input sampling from their decks
+# ------------------------------------------------------------------------------
+
+def _float(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what}: {text!r} is not finite")
+    return value
+
+
+def swing_table(text, bench):
+    """Gain against swing a side from a swing deck, as {"swing_mv": [...], "gain_db": [...]}.
+
+    ngspice prints its own lines between the rows, so only rows of three
+    numbers count. A missed servo point, a failed bisection or an unfinished
+    table voids the whole table.
+    """
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == SWING_HEADER]
+    if len(starts) != 1:
+        raise BenchError(f"{bench} printed {len(starts)} gain tables, not one")
+    trouble = SWING_TROUBLE.search(text)
+    if trouble:
+        raise BenchError(f"{bench}: {trouble[0].strip()}")
+
+    swings, gains = [], []
+    for line in lines[starts[0] + 1:]:
+        if line.strip().startswith(SWING_END):
+            break
+        words = line.split()
+        if len(words) != 3 or not re.fullmatch(r"[-+]?\d+(\.\d*)?([eE][-+]?\d+)?", words[0]):
+            continue
+        swings.append(_float(words[0], f"{bench} swing"))
+        gains.append(_float(words[1], f"{bench} gain at {words[0]} mV"))
+    else:
+        raise BenchError(f"{bench}: the gain table has no end")
+
+    if len(swings) < 5:
+        raise BenchError(f"{bench}: {len(swings)} table rows, at least 5 needed")
+    if any(later <= earlier for earlier, later in zip(swings, swings[1:])):
+        raise BenchError(f"{bench}: the swing column does not rise")
+    if not swings[0] < 0 < swings[-1] or 0.0 not in swings:
+        raise BenchError(f"{bench}: the table must hold zero swing and both sides")
+    if any(gain > 1e8 for gain in gains):
+        raise BenchError(f"{bench}: a gain analysis failed")
+    return {"swing_mv": swings, "gain_db": gains}
+
+
+def swing_limits(table, floor=GAIN_FLOOR_DB):
+    """Lowest and highest swing a side (mV) out to which the gain stays at or above floor.
+
+    Each side is walked out from zero swing. Where the gain crosses the
+    floor the limit is interpolated there, otherwise it is the last row.
+    """
+    swings, gains = table["swing_mv"], table["gain_db"]
+    centre = swings.index(0.0)
+    if gains[centre] < floor:
+        raise BenchError(f"the OTA has {gains[centre]:.1f} dB at zero swing, below the {floor:g} dB floor")
+    limits = []
+    for step in (-1, 1):
+        index = centre
+        limit = swings[-1] if step > 0 else swings[0]
+        while 0 <= index + step < len(swings):
+            following = index + step
+            if gains[following] < floor:
+                share = (gains[index] - floor) / (gains[index] - gains[following])
+                limit = swings[index] + share * (swings[following] - swings[index])
+                break
+            index = following
+        limits.append(limit)
+    return limits
+
+
+def sampling_errors(text):
+    """Worst input sampling error (% of full scale) at each INP level of the settle deck.
+
+    Each level is sampled after both DAC levels, and the larger error is
+    kept. The deck prints sizes only, without their sign.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = SAMPLE_LINE.match(line)
+        if match:
+            index = int(match[1])
+            if index in found:
+                raise BenchError(f"settle printed sweep sample {index} twice")
+            found[index] = (_float(match[2], f"sweep sample {index} INP"),
+                            _float(match[3], f"sweep sample {index} error"))
+    if sorted(found) != list(range(SAMPLE_COUNT)):
+        raise BenchError(f"settle printed {len(found)} of its {SAMPLE_COUNT} sweep samples")
+    worst = {}
+    for level, error in found.values():
+        if error < 0:
+            raise BenchError(f"settle printed a negative error at INP {level} V")
+        key = round(level, 6)
+        worst[key] = max(worst.get(key, 0.0), error)
+    if len(worst) < 3:
+        raise BenchError("settle swept fewer than three input levels")
+    return worst
+
+
+def input_gain_error(errors, common=INPUT_COMMON_V, full_scale=FULL_SCALE_V):
+    """Shortfall of the sampled input against the differential input, from the per-level errors.
+
+    The settle deck gives the size of the error but not its sign, so every
+    error is taken as a sample that falls short of its input. The level at
+    the common mode carries no input and is left out.
+    """
+    rows = []
+    for level, error_pct in errors.items():
+        differential = 2 * (level - common)
+        if abs(differential) < 1e-9:
+            continue
+        rows.append((round(differential, 9), error_pct / 100 * full_scale / abs(differential)))
+    rows.sort()
+    if len(rows) < 2 or not rows[0][0] < 0 < rows[-1][0]:
+        raise BenchError("the sampling errors do not cover both signs of the input")
+    return {"input_v": [row[0] for row in rows], "error": [row[1] for row in rows]}
+
+
+def swing_parameters(folder, header, netlist):
+    """Gain tables and limits of both integrators, from their swing decks run side by side."""
+    started = [start_deck(bench, folder, header, netlist) for bench in ("swing1", "swing2")]
+    try:
+        outputs = [finish_deck(folder, deck) for deck in started]
+    finally:
+        for _, process, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    result = {}
+    for (bench, _, _), output, ota, state in zip(started, outputs, ("ota1", "ota2"), ("x1", "x2")):
+        table = swing_table(output, bench)
+        result[f"{ota}_swing_gain"] = table
+        result[f"{state}_limits_mv"] = swing_limits(table)
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -288,9 +475,13 @@ def loop_parameters(measured, capacitors):
 
 def parameter_table(parameters, sources):
     lines = ["| parameter | value | unit | source |", "|---|---|---|---|"]
-    for name, (unit, _) in model.PARAMETERS.items():
+    described = model.PARAMETERS | {name: model.OPTIONAL[name] for name in model.OPTIONAL if name in parameters}
+    for name, (unit, _) in described.items():
         value = parameters[name]
-        if isinstance(value, dict):
+        if name in model.TABLE_KEYS:
+            first, second = model.TABLE_KEYS[name]
+            text = ", ".join(f"{point:.4g}: {item:.4g}" for point, item in zip(value[first], value[second]))
+        elif isinstance(value, dict):
             text = "p " + " ".join(f"{weight:.4f}" for weight in value["p"]) + ", n " + " ".join(f"{weight:.4f}" for weight in value["n"])
         elif isinstance(value, list):
             text = " ".join(f"{item:.5f}" for item in value)
@@ -341,6 +532,51 @@ def peak_swings(parameters, code, levels=PEAK_LEVELS, tones=PEAK_TONES, top=PEAK
                 if peak > peaks[name][0]:
                     peaks[name] = (peak, level, frequency)
     return peaks
+
+
+def sndr_levels(parameters, code, levels=LEVELS_DBFS):
+    """SNDR of one record at each level in dBFS."""
+    tone = model.coherent_bin(TONE_HZ, RECORD)
+    result = {}
+    for level in levels:
+        modulator = model.Modulator(parameters)
+        modulator.code = code
+        amplitude = parameters["reference_v"] * 10 ** (level / 20)
+        bits, _, _ = modulator.run(model.sine(amplitude, tone, RECORD, LEAD))
+        result[level] = model.sndr_db(model.bits_to_volts(bits[LEAD:], parameters["reference_v"]), tone)
+    return result
+
+
+def recovery_cycles(x1, x2, peaks):
+    """Cycles until x1 and x2 stay within their peaks to the end of the record.
+
+    x1 and x2 are the states after each cycle, peaks their largest size in
+    the same unit. Returns None where the last cycle is still outside.
+    """
+    x1, x2 = np.asarray(x1, dtype=float), np.asarray(x2, dtype=float)
+    if x1.ndim != 1 or x1.shape != x2.shape or x1.size == 0:
+        raise BenchError("x1 and x2 must be records of the same length")
+    if not (np.all(np.isfinite(x1)) and np.all(np.isfinite(x2))):
+        raise BenchError("x1 and x2 must be finite")
+    if len(peaks) != 2 or not all(isinstance(peak, (int, float)) and math.isfinite(peak) and peak > 0
+                                  for peak in peaks):
+        raise BenchError(f"peaks {peaks!r} must be two positive sizes")
+    outside = (np.abs(x1) > peaks[0]) | (np.abs(x2) > peaks[1])
+    if outside[-1]:
+        return None
+    late = np.nonzero(outside)[0]
+    return int(late[-1]) + 1 if late.size else 0
+
+
+def overload_run(parameters, code, cycles=OVERLOAD_CYCLES, record=RECOVERY_RECORD, level=OVERLOAD_V):
+    """x1 and x2 through the -6 dBFS tone that follows cycles at level."""
+    modulator = model.Modulator(parameters)
+    modulator.code = code
+    tone = model.coherent_bin(TONE_HZ, RECORD)
+    modulator.run(np.full(cycles, level))
+    overload = (modulator.x1, modulator.x2)
+    _, x1, x2 = modulator.run(model.sine(AMPLITUDE, tone, RECORD)[:record])
+    return x1, x2, overload
 
 
 def dc_density(parameters, level, cycles, skip, count, reset_cycles=RESET_CYCLES):
@@ -400,9 +636,18 @@ def bench_model(env, args):
     sources.update(dict.fromkeys(["ota1_gain_db", "ota1_crossover_mhz"], "ota1 bench (dc_gain_db, ugf_mhz)"))
     sources.update(dict.fromkeys(["ota2_gain_db", "ota2_crossover_mhz"], "ota2 bench (dc_gain_db, ugf_mhz)"))
 
-    settle = run_deck("settle", folder, header, netlist)
+    measured.update(swing_parameters(folder, header, netlist))
+    sources.update(dict.fromkeys(["ota1_swing_gain", "x1_limits_mv"], "swing1 deck table"))
+    sources.update(dict.fromkeys(["ota2_swing_gain", "x2_limits_mv"], "swing2 deck table"))
+
+    settle_output = deck_output("settle", folder, header, netlist)
+    settle = read_figures(settle_output)
     measured["ota1_slew_v_per_us"] = need(settle, "slew_v_per_us", "settle")
     sources["ota1_slew_v_per_us"] = "settle bench, largest step"
+    need(settle, "sample_err_pct", "settle")
+    errors = sampling_errors(settle_output)
+    measured["input_gain_error"] = input_gain_error(errors)
+    sources["input_gain_error"] = "settle bench sweep samples, worst of both DAC levels, taken as a shortfall"
 
     comparator = comparator_figures(folder, header, netlist, env["vdd"])
     measured["comparator_offset_mv"] = comparator["comparator_offset_mv"]
@@ -423,6 +668,7 @@ def bench_model(env, args):
     print("note: SNDR from the Python model with this corner's block parameters; the noise terms are the "
           "noise bench's estimate from .noise plus kT/C")
     results = {}
+    levels, recovery = {}, {}
     for case, code in (("code32", calibration.MID_CODE), ("fulltrim", 0)):
         case_measured = dict(measured)
         case_measured["noise_white_uvrms"] = terms[case]["white"]
@@ -435,8 +681,16 @@ def bench_model(env, args):
         results[case]["peaks"] = peak_swings(parameters, code)
         # One record scatters by about a dB with its noise seed, so the judged
         # figure is the lowest of SEEDS records, each of RECORD samples.
-        scatter = [spectrum_run(parameters, code, seed)["sndr"] for seed in range(2, SEEDS + 1)]
-        results[case]["seeds"] = [results[case]["sndr"]] + scatter
+        scatter = [results[case]] + [spectrum_run(parameters, code, seed) for seed in range(2, SEEDS + 1)]
+        results[case]["seeds"] = [run["sndr"] for run in scatter]
+        if case == "code32":
+            levels = sndr_levels(parameters, code)
+            # The normal peaks are the largest of all SEEDS records. One record
+            # alone is exceeded now and then by a settled loop after the
+            # overload, which would read as no recovery.
+            peaks = tuple(max(run[f"{name}_swing_mv"] for run in scatter) / 500 for name in ("x1", "x2"))
+            x1, x2, overload = overload_run(parameters, code)
+            recovery = {"cycles": recovery_cycles(x1, x2, peaks), "overload": overload}
         table = parameter_table(parameters, sources)
         (folder / f"model_parameters_{case}.md").write_text(table + "\n")
         (folder / f"model_parameters_{case}.json").write_text(json.dumps(parameters, indent=1) + "\n")
@@ -471,6 +725,27 @@ def bench_model(env, args):
               f"{PEAK_TOP[name]:g} dBFS is at {level:g} dBFS and {frequency:g} Hz, {case}")
         show(f"{name}_peak_mv", peak)
     show("sndr_db", min(min(result["seeds"]) for result in results.values()))
+
+    # conditions of use
+    for ota, state in (("ota1", "x1"), ("ota2", "x2")):
+        table = measured[f"{ota}_swing_gain"]
+        low, high = measured[f"{state}_limits_mv"]
+        show(f"{state}_limit_low_mv", low)
+        show(f"{state}_limit_high_mv", high)
+        show(f"{ota}_gain_at_limit_db", min(model.swing_gain_db(table, low), model.swing_gain_db(table, high)))
+    show("input_gain_error_ppm", 1e6 * max(measured["input_gain_error"]["error"]))
+    rows = [f"{level:6.1f}  {value:8.3f}" for level, value in levels.items()]
+    (folder / "model_sndr_levels.txt").write_text("# level_dbfs  sndr_db, code 32, one record of "
+                                                  f"{RECORD} samples\n" + "\n".join(rows) + "\n")
+    for level, value in levels.items():
+        show(f"sndr_at_{'m' if level < 0 else ''}{abs(level):g}_dbfs", value)
+    print(f"note: overload of {OVERLOAD_V} V for {OVERLOAD_CYCLES} cycles left x1 at "
+          f"{500 * recovery['overload'][0]:.1f} mV and x2 at {500 * recovery['overload'][1]:.1f} mV a side")
+    if recovery["cycles"] is None:
+        print(f"note: the integrators were still outside their -6 dBFS peaks after {RECOVERY_RECORD} cycles")
+        show("recovery_cycles", RECOVERY_RECORD)
+    else:
+        show("recovery_cycles", recovery["cycles"])
 
 
 def bench_agree(env, args):

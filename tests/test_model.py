@@ -2,7 +2,11 @@
 # test_model.py    behavioural model of the modulator loop
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +14,8 @@ import pytest
 from jerkfree import model
 from jerkfree.model import ModelError, Modulator, ideal_parameters
 
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = Path(__file__).parent / "faults"
 RECORD = 1 << 16
 LEAD = 1024
 
@@ -291,3 +297,194 @@ def test_reset_restarts_the_loop():
     first = [modulator.step(0.1) for _ in range(50)]
     modulator.reset()
     assert [modulator.step(0.1) for _ in range(50)] == first
+
+
+# ------------------------------------------------------------------------------
+# loop checks that each catch a planted slip
+# ------------------------------------------------------------------------------
+
+def check_identity(module):
+    # v is the output (±0.5 V), u the input, and e = v - y the quantizer
+    # error, with y = u + 8·x1 + 16·x2 of the states that the comparator sees
+    # in phase 1. The ideal loop gives v - u = e[n] - 2e[n-1] + e[n-2] exactly.
+    modulator = module.Modulator(module.ideal_parameters(), noise=False)
+    inputs = 0.3 * np.sin(2 * math.pi * 37 * np.arange(4096) / 4096)
+    bits, x1, x2 = modulator.run(inputs)
+    v = (2.0 * bits - 1) * 0.5
+    x1_before = np.concatenate([[0.0], x1[:-1]])
+    x2_before = np.concatenate([[0.0], x2[:-1]])
+    e = v - (inputs + 8 * x1_before + 16 * x2_before)
+    shaped = e - 2 * np.concatenate([[0.0], e[:-1]]) + np.concatenate([[0.0, 0.0], e[:-2]])
+    assert np.max(np.abs((v - inputs) - shaped)) < 1e-12
+
+
+def check_first_leak(module):
+    # A = 100 and Cs1/Ci1 = 1/4: x1 keeps p = 1.01/1.0125 of itself a cycle
+    parameters = module.ideal_parameters() | {"ota1_gain_db": 40.0}
+    modulator = module.Modulator(parameters, noise=False)
+    modulator.cal = 1
+    modulator.x1 = 0.2
+    assert modulator.step(0.0) == 1
+    pole, _ = module.leaky_integrator(40.0, 2.5, 10.0, 0.0)
+    assert pole == pytest.approx(1.01 / 1.0125, rel=1e-12)
+    assert modulator.x1 == pytest.approx(pole * 0.2 + 0.25 * (0.0 - 0.5), rel=1e-12)
+
+
+def check_trim_scaling(module):
+    # Code 0 adds bit 5 (0.8896 pF) to the summing node, so the first loop's
+    # feedback and crossover fall by 12.5/13.3896, and the trim adds -16 mV.
+    parameters = module.ideal_parameters() | {"ota1_crossover_mhz": 1.0}
+    modulator = module.Modulator(parameters, noise=False)
+    modulator.cal = 1
+    modulator.code = 0
+    assert modulator.step(0.0) == 0
+    tau = 1 / (2 * math.pi * 1e6 * 12.5 / 13.3896)
+    assert modulator.x1 == pytest.approx(0.25 * (-0.016 + 0.5) * (1 - math.exp(-949.5e-9 / tau)), rel=1e-12)
+
+
+def check_second_settling(module):
+    parameters = module.ideal_parameters() | {"ota2_crossover_mhz": 1.0}
+    modulator = module.Modulator(parameters, noise=False)
+    modulator.cal = 1
+    modulator.x1 = 0.1
+    modulator.step(0.0)
+    tau = 1 / (2 * math.pi * 1e6)
+    assert modulator.x2 == pytest.approx(0.25 * 0.1 * (1 - math.exp(-949.5e-9 / tau)), rel=1e-12)
+
+
+CHECKS = {"identity": check_identity, "first_leak": check_first_leak, "trim_scaling": check_trim_scaling,
+          "second_settling": check_second_settling}
+SLIPS = {
+    "model_int2_no_delay":    "identity",
+    "model_leak_sign":        "first_leak",
+    "model_leak_double":      "first_leak",
+    "model_leak_removed":     "first_leak",
+    "model_trim_feedback":    "trim_scaling",
+    "model_tau2_double":      "second_settling",
+}
+
+
+def slipped(name, folder):
+    """jerkfree/model.py with a slip patched in, imported from a copy in folder."""
+    (folder / "jerkfree").mkdir(parents=True)
+    shutil.copy(ROOT / "jerkfree" / "model.py", folder / "jerkfree" / "model.py")
+    done = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(FAULTS / f"{name}.patch")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location(f"slipped_{name}", folder / "jerkfree" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("check", sorted(CHECKS))
+def test_loop_check_holds(check):
+    CHECKS[check](model)
+
+
+@pytest.mark.parametrize("name", sorted(SLIPS))
+def test_loop_check_catches_its_slip(name, tmp_path):
+    module = slipped(name, tmp_path)
+    with pytest.raises(AssertionError):
+        CHECKS[SLIPS[name]](module)
+
+
+# ------------------------------------------------------------------------------
+# conditions of use
+# ------------------------------------------------------------------------------
+
+SLOPED = {"swing_mv": [-200.0, 0.0, 200.0], "gain_db": [40.0, 60.0, 50.0]}
+
+
+@pytest.mark.parametrize("table", [SLOPED, {"swing_mv": [-200.0, 0.0, 200.0], "gain_db": [50.0, 60.0, 40.0]}])
+def test_swing_gain_takes_the_lower_polarity(table):
+    assert model.swing_gain_db(table, 0.0) == pytest.approx(60.0)
+    assert model.swing_gain_db(table, 100.0) == pytest.approx(50.0)
+    assert model.swing_gain_db(table, -100.0) == pytest.approx(50.0)
+    assert model.swing_gain_db(table, 50.0) == pytest.approx(55.0)
+    assert model.swing_gain_db(table, 300.0) == pytest.approx(40.0)
+
+
+def test_flat_swing_table_matches_a_fixed_gain():
+    flat = {"swing_mv": [-300.0, 0.0, 300.0], "gain_db": [60.0, 60.0, 60.0]}
+    fixed = ideal_parameters() | {"ota1_gain_db": 60.0, "ota2_gain_db": 60.0}
+    tabled = fixed | {"ota1_swing_gain": flat, "ota2_swing_gain": flat}
+    first = Modulator(fixed, noise=False).run(model.sine(0.25, 67, 4096))
+    second = Modulator(tabled, noise=False).run(model.sine(0.25, 67, 4096))
+    assert np.array_equal(first[0], second[0])
+    assert np.max(np.abs(first[1] - second[1])) < 1e-12
+    assert np.max(np.abs(first[2] - second[2])) < 1e-12
+
+
+def test_compression_leaks_x1_at_its_swing():
+    # x1 = 0.3 V is 150 mV a side, where the table gives 60 dB
+    table = {"swing_mv": [-300.0, 0.0, 300.0], "gain_db": [40.0, 80.0, 40.0]}
+    parameters = ideal_parameters() | {"ota1_swing_gain": table}
+    modulator = Modulator(parameters, noise=False)
+    modulator.cal = 1
+    modulator.x1 = 0.3
+    modulator.step(0.0)
+    pole, gain = model.leaky_integrator(60.0, 2.5, 10.0, 0.0)
+    assert modulator.x1 == pytest.approx(pole * 0.3 + 0.25 * gain / 0.25 * (0.0 - 0.5), rel=1e-12)
+    assert 1 - pole == pytest.approx(0.25e-3, rel=0.01)
+
+
+def test_compression_leaks_x2_at_its_swing():
+    table = {"swing_mv": [-300.0, 0.0, 300.0], "gain_db": [20.0, 60.0, 20.0]}
+    parameters = ideal_parameters() | {"ota2_swing_gain": table}
+    modulator = Modulator(parameters, noise=False)
+    modulator.cal = 1
+    modulator.x1, modulator.x2 = 0.1, -0.3
+    modulator.step(0.0)
+    pole, gain = model.leaky_integrator(40.0, 0.25, 1.0, 0.0)
+    assert modulator.x2 == pytest.approx(pole * -0.3 + gain * 0.1, rel=1e-12)
+
+
+def test_limits_hold_each_side():
+    # 50 mV a side is 0.1 V differential, -100 mV a side is -0.2 V
+    parameters = ideal_parameters() | {"x1_limits_mv": [-100.0, 50.0], "x2_limits_mv": [-30.0, 20.0]}
+    modulator = Modulator(parameters, noise=False)
+    bits, x1, x2 = modulator.run(np.full(400, 0.6))
+    assert x1.max() == pytest.approx(0.1, abs=1e-15)
+    assert x2.max() == pytest.approx(0.04, abs=1e-15)
+    bits, x1, x2 = modulator.run(np.full(400, -0.6))
+    assert x1.min() == pytest.approx(-0.2, abs=1e-15)
+    assert x2.min() == pytest.approx(-0.06, abs=1e-15)
+
+
+def test_input_gain_error_shortens_the_sample():
+    # at u = 0.3 V the error is 0.2 - 0.1·0.8 = 0.12, so Cs1 holds 0.264 V
+    table = {"input_v": [-0.5, 0.5], "error": [0.2, 0.1]}
+    modulator = Modulator(ideal_parameters() | {"input_gain_error": table}, noise=False)
+    assert modulator.step(0.3) == 1
+    assert modulator.x1 == pytest.approx(0.25 * (0.264 - 0.5), rel=1e-12)
+    modulator = Modulator(ideal_parameters() | {"input_gain_error": table}, noise=False)
+    assert modulator.step(-0.3) == 0
+    assert modulator.x1 == pytest.approx(0.25 * (-0.3 * 0.82 + 0.5), rel=1e-12)
+
+
+def test_cal_ignores_the_input_gain_error():
+    table = {"input_v": [-0.5, 0.5], "error": [0.2, 0.1]}
+    modulator = Modulator(ideal_parameters() | {"input_gain_error": table}, noise=False)
+    modulator.cal = 1
+    modulator.step(0.3)
+    assert modulator.x1 == pytest.approx(0.25 * (0.0 - 0.5), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("ota1_swing_gain", {"swing_mv": [-100.0, 0.0, 100.0]}),
+    ("ota1_swing_gain", {"swing_mv": [-100.0, 0.0, 100.0], "gain_db": [50.0, 60.0]}),
+    ("ota1_swing_gain", {"swing_mv": [-100.0, 100.0, 0.0], "gain_db": [50.0, 60.0, 50.0]}),
+    ("ota2_swing_gain", {"swing_mv": [10.0, 50.0, 100.0], "gain_db": [50.0, 60.0, 50.0]}),
+    ("ota2_swing_gain", {"swing_mv": [-100.0, 0.0, 100.0], "gain_db": [50.0, math.inf, 50.0]}),
+    ("ota2_swing_gain", {"swing_mv": [-100.0, 0.0, 100.0], "gain_db": [50.0, "60", 50.0]}),
+    ("ota2_swing_gain", [[-100.0, 50.0], [100.0, 50.0]]),
+    ("x1_limits_mv", [100.0, -100.0]), ("x1_limits_mv", [0.0, 100.0]), ("x2_limits_mv", [-100.0]),
+    ("x2_limits_mv", [-math.inf, 100.0]), ("x2_limits_mv", None),
+    ("input_gain_error", {"input_v": [-0.5, 0.5], "error": [0.1, 1.0]}),
+    ("input_gain_error", {"input_v": [-0.5, 0.5], "error": [0.1, float("nan")]}),
+    ("input_gain_error", {"input_v": [0.5], "error": [0.1]}),
+])
+def test_garbled_condition_fails(name, value):
+    with pytest.raises(ModelError):
+        Modulator(ideal_parameters() | {name: value})

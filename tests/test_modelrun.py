@@ -2,6 +2,7 @@
 # test_modelrun.py    model, agree and cal benches
 # ------------------------------------------------------------------------------
 
+import json
 import math
 from pathlib import Path
 
@@ -336,3 +337,210 @@ def test_search_on_the_model_ends_within_half_a_millivolt(offset_mv):
     parameters = model.ideal_parameters() | {"offset_mv": offset_mv}
     code, _ = search(modelrun.ones_counter(model.checked(parameters)))
     assert abs(trim_mv(code, BINARY) - offset_mv) <= 0.5
+
+
+# ------------------------------------------------------------------------------
+# swing tables and limits
+# ------------------------------------------------------------------------------
+
+def test_swing_table_of_a_run():
+    table = modelrun.swing_table((CASES / "swing1_ff_hot.log").read_text(), "swing1")
+    assert table["swing_mv"] == [25.0 * step for step in range(-10, 11)]
+    assert table["gain_db"][10] == pytest.approx(72.4349)
+    assert table["gain_db"][0] == pytest.approx(61.4123)
+    assert table["gain_db"][20] == pytest.approx(61.4122)
+    wide = modelrun.swing_table((CASES / "swing2_ff_hot.log").read_text(), "swing2")
+    assert wide["swing_mv"][0] == -350.0 and wide["swing_mv"][-1] == 350.0 and len(wide["swing_mv"]) == 29
+    assert wide["gain_db"][14] == pytest.approx(48.9133)
+
+
+def table_text(rows, end=True):
+    lines = [modelrun.SWING_HEADER, "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000"]
+    lines += [f"{swing} {gain} 1.5" for swing, gain in rows]
+    if end:
+        lines += ["gain at -S 60 dB, at +S 60 dB", "swing_mv = 200", "gain_db = 60"]
+    return "\n".join(lines) + "\n"
+
+
+ROWS = [(-100, 50.0), (-50, 55.0), (0, 60.0), (50, 56.0), (100, 52.0)]
+
+
+@pytest.mark.parametrize("text, match", [
+    ("gain_db = 60\n", "0 gain tables"),
+    (table_text(ROWS) + table_text(ROWS), "2 gain tables"),
+    (table_text(ROWS, end=False), "no end"),
+    (table_text(ROWS).replace("gain_db = 60", "no gain_db: an operating point or the servo failed"), "no gain_db"),
+    (table_text(ROWS) + "servo missed 100 mV a side\n", "servo missed"),
+    (table_text(ROWS) + "CMC bisection missed at -50 mV a side\n", "bisection"),
+    (table_text(ROWS[:4]), "4 table rows"),
+    (table_text([ROWS[1], ROWS[0]] + ROWS[2:]), "does not rise"),
+    (table_text([(swing + 10, gain) for swing, gain in ROWS]), "zero swing"),
+    (table_text(ROWS[:2] + [(0, 1e9)] + ROWS[3:]), "analysis failed"),
+    (table_text(ROWS[:2] + [(0, "nan")] + ROWS[3:]), "not finite"),
+    (table_text(ROWS[:2] + [(0, "6O.1")] + ROWS[3:]), "not a number"),
+])
+def test_garbled_swing_table_fails(text, match):
+    with pytest.raises(BenchError, match=match):
+        modelrun.swing_table(text, "swing1")
+
+
+def test_limits_where_the_gain_crosses_the_floor():
+    # 30 dB at -50 mV and 10 dB at -100 mV cross 20 dB at -75 mV
+    table = {"swing_mv": [-100.0, -50.0, 0.0, 50.0, 100.0], "gain_db": [10.0, 30.0, 60.0, 40.0, 25.0]}
+    assert modelrun.swing_limits(table, floor=20.0) == pytest.approx([-75.0, 100.0])
+    mirrored = {"swing_mv": [-100.0, -50.0, 0.0, 50.0, 100.0], "gain_db": [25.0, 40.0, 60.0, 30.0, 10.0]}
+    assert modelrun.swing_limits(mirrored, floor=20.0) == pytest.approx([-100.0, 75.0])
+    assert modelrun.swing_limits(table, floor=35.0) == pytest.approx([-50.0 * 25 / 30, 50.0 + 50.0 * 5 / 15])
+
+
+def test_limits_stop_at_the_first_crossing():
+    # the gain recovers beyond the dip, but the output cannot pass the dip
+    table = {"swing_mv": [-100.0, 0.0, 50.0, 100.0, 150.0], "gain_db": [40.0, 60.0, 10.0, 50.0, 50.0]}
+    assert modelrun.swing_limits(table, floor=20.0) == pytest.approx([-100.0, 50.0 * 40.0 / 50.0])
+
+
+def test_limits_of_a_run_are_its_ends():
+    table = modelrun.swing_table((CASES / "swing2_ff_hot.log").read_text(), "swing2")
+    assert modelrun.swing_limits(table) == [-350.0, 350.0]
+
+
+def test_no_gain_at_zero_swing_fails():
+    table = {"swing_mv": [-100.0, 0.0, 100.0], "gain_db": [10.0, 15.0, 10.0]}
+    with pytest.raises(BenchError, match="zero swing"):
+        modelrun.swing_limits(table)
+
+
+# ------------------------------------------------------------------------------
+# input sampling error against level
+# ------------------------------------------------------------------------------
+
+LEVELS = [0.35 + 0.025 * step for step in range(21)]
+# worst sweep sample of the ff_hot settle run in tests/cases/model
+SETTLE_WORST = 0.000230593
+
+
+def settle_text(errors, skip=None, extra=""):
+    """Sweep sample lines as the settle deck prints them, each level twice."""
+    lines = ["errsample           =  1.2e-07"]
+    for index in range(modelrun.SAMPLE_COUNT):
+        if index != skip:
+            level = LEVELS[index // 2]
+            lines.append(f"sweep sample {index}: INP {level:g} V, error {errors(level, index % 2):g} %")
+    lines += ["CAL sample 42: error 6.6E-06 %", "sample_err_pct = 0.000195502", extra]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_worst_of_both_dac_levels(first):
+    errors = modelrun.sampling_errors(settle_text(lambda level, order: (2e-4 if order == first else 1e-4) * level))
+    assert len(errors) == 21
+    assert errors[0.65] == pytest.approx(2e-4 * 0.65)
+    assert errors[0.35] == pytest.approx(2e-4 * 0.35)
+
+
+def test_sampling_errors_of_a_run():
+    errors = modelrun.sampling_errors((CASES / "settle_ff_hot.log").read_text())
+    assert sorted(errors) == pytest.approx(LEVELS)
+    assert max(errors.values()) == pytest.approx(SETTLE_WORST)
+
+
+@pytest.mark.parametrize("text, match", [
+    (settle_text(lambda level, order: 1e-4, skip=7), "41 of its 42"),
+    (settle_text(lambda level, order: 1e-4).replace("error 0.0001 %", "error x %", 1), "not a number"),
+    (settle_text(lambda level, order: 1e-4, extra="sweep sample 3: INP 0.375 V, error 1e-4 %"), "twice"),
+    (settle_text(lambda level, order: -1e-4), "negative"),
+    ("sample_err_pct = 0.0001\n", "0 of its 42"),
+])
+def test_garbled_sampling_errors_fail(text, match):
+    with pytest.raises(BenchError, match=match):
+        modelrun.sampling_errors(text)
+
+
+def test_gain_error_against_the_differential_input():
+    # 2e-4 % of 0.5 V is 1 uV: at INP 0.65 V (u = 0.1 V) a shortfall of 1e-5,
+    # at INP 0.35 V (u = -0.5 V) 2e-6; the level at 0.6 V carries no input
+    found = modelrun.input_gain_error({0.35: 2e-4, 0.6: 5e-4, 0.65: 2e-4, 0.85: 1e-4})
+    assert found["input_v"] == pytest.approx([-0.5, 0.1, 0.5])
+    assert found["error"] == pytest.approx([2e-6, 1e-5, 1e-6])
+
+
+def test_gain_error_needs_both_signs():
+    with pytest.raises(BenchError, match="both signs"):
+        modelrun.input_gain_error({0.6: 1e-4, 0.65: 2e-4, 0.85: 1e-4})
+
+
+# ------------------------------------------------------------------------------
+# overload recovery and level sweep
+# ------------------------------------------------------------------------------
+
+def test_recovery_is_the_later_integrator():
+    x1, x2 = np.zeros(100), np.zeros(100)
+    x1[:10] = 1.0
+    x2[:20] = -1.0
+    assert modelrun.recovery_cycles(x1, x2, (0.5, 0.5)) == 20
+    assert modelrun.recovery_cycles(x2, x1, (0.5, 0.5)) == 20
+    x1[30] = -0.6
+    assert modelrun.recovery_cycles(x1, x2, (0.5, 0.5)) == 31
+    assert modelrun.recovery_cycles(x1, x2, (0.7, 1.5)) == 10
+    assert modelrun.recovery_cycles(np.zeros(100), np.zeros(100), (0.5, 0.5)) == 0
+
+
+def test_no_recovery_to_the_end():
+    x1 = np.zeros(100)
+    x1[-1] = 1.0
+    assert modelrun.recovery_cycles(x1, np.zeros(100), (0.5, 0.5)) is None
+
+
+@pytest.mark.parametrize("x1, x2, peaks, match", [
+    (np.zeros(10), np.zeros(9), (0.5, 0.5), "same length"),
+    (np.zeros(0), np.zeros(0), (0.5, 0.5), "same length"),
+    (np.full(10, np.nan), np.zeros(10), (0.5, 0.5), "finite"),
+    (np.zeros(10), np.zeros(10), (0.5, -0.5), "positive"),
+    (np.zeros(10), np.zeros(10), (0.5,), "positive"),
+    (np.zeros(10), np.zeros(10), (0.5, math.nan), "positive"),
+])
+def test_garbled_recovery_input_fails(x1, x2, peaks, match):
+    with pytest.raises(BenchError, match=match):
+        modelrun.recovery_cycles(x1, x2, peaks)
+
+
+def limited_parameters():
+    swing1 = modelrun.swing_table((CASES / "swing1_ff_hot.log").read_text(), "swing1")
+    swing2 = modelrun.swing_table((CASES / "swing2_ff_hot.log").read_text(), "swing2")
+    return model.ideal_parameters() | {"ota1_swing_gain": swing1, "ota2_swing_gain": swing2,
+                                       "x1_limits_mv": modelrun.swing_limits(swing1),
+                                       "x2_limits_mv": modelrun.swing_limits(swing2)}
+
+
+def test_limited_loop_recovers_from_overload():
+    parameters = limited_parameters()
+    normal = modelrun.spectrum_run(parameters, calibration.MID_CODE)
+    peaks = (normal["x1_swing_mv"] / 500, normal["x2_swing_mv"] / 500)
+    x1, x2, overload = modelrun.overload_run(parameters, calibration.MID_CODE)
+    assert 500 * overload[0] == pytest.approx(250.0) and 500 * overload[1] == pytest.approx(350.0)
+    cycles = modelrun.recovery_cycles(x1, x2, peaks)
+    assert cycles is not None and 0 < cycles <= 128
+
+
+def test_ideal_loop_never_recovers_from_overload():
+    # without limits x1 runs to about 25 V a side in 2,000 cycles
+    x1, x2, overload = modelrun.overload_run(model.ideal_parameters(), calibration.MID_CODE)
+    assert 500 * overload[0] == pytest.approx(25000, rel=0.01)
+    assert modelrun.recovery_cycles(x1, x2, (0.25, 0.15)) is None
+
+
+def test_sndr_against_level_of_the_ideal_loop():
+    found = modelrun.sndr_levels(model.ideal_parameters(), calibration.MID_CODE, levels=(-60.0, -6.0))
+    assert list(found) == [-60.0, -6.0]
+    # 0.2506 V at -6 dBFS; the noiseless record repeats exactly
+    assert found[-6.0] == pytest.approx(84.64, abs=0.01)
+    # the quantization noise stays put, so 54 dB less signal is about 54 dB less SNDR
+    assert found[-60.0] == pytest.approx(31.57, abs=0.01)
+
+
+def test_parameter_table_and_file_keep_the_conditions():
+    parameters = model.checked(limited_parameters())
+    table = modelrun.parameter_table(parameters, {"x1_limits_mv": "swing1 deck table"})
+    assert "| x1_limits_mv | -250.00000 250.00000 | mV | swing1 deck table |" in table
+    assert "-250: 61.41" in table
+    assert model.checked(json.loads(json.dumps(parameters))) == parameters
