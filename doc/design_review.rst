@@ -328,9 +328,8 @@ the CI run given in the datasheet.
 The modulator with every row met was read again against the loop's own
 conditions: the integrators' output swing, mid-rail inputs on the sampling
 gates, the bias block's current in every block bench and slowly moving
-comparator inputs. Findings V4, V6 and V7 concern the behavioural model and
-stay open until the model carries the integrator limits. W2 and W3 come from a
-reading of the plan for the conditions of use.
+comparator inputs. Findings V4, V6 and V7 concern the behavioural model. W2
+and W3 come from a reading of the plan for the conditions of use.
 
 .. list-table::
    :header-rows: 1
@@ -385,9 +384,15 @@ reading of the plan for the conditions of use.
      - serious
      - The model has no integrator limit, and above full scale its
        integrators diverge and never recover.
-     - Open. Per-side limits and compression from the swing benches and an
-       overload recovery row belong to the model.
-     - Open for the model. The swing benches give the parameters.
+     - The model takes each integrator's gain against swing and its swing
+       limits from the swing1 and swing2 decks at the corner, and the input
+       sampling error from the settle deck. The swing tables end at ±250
+       and ±350 mV a side with both OTAs above 20 dB, so the limits sit
+       there.
+     - Bench ``model`` at every corner (rows ``sndr`` and
+       ``recovery_cycles``, at most 128 cycles). ``make overload`` and
+       ``make sixdb`` on transistors at ss_cold, outside CI, recorded in
+       "Overload and -6 dBFS runs on transistors", sections 2 and 3.
    * - V5
      - serious
      - The comparator read 1.07 mV of hysteresis at tt with 36 of 121
@@ -406,15 +411,18 @@ reading of the plan for the conditions of use.
      - minor
      - SNDR had about 0.2 dB of real margin, and the 84 dB stretch needs
        less noise than the kT/C of a 2.5 pF Cs1.
-     - None for the limit.
-     - Open for the model. Bench ``model`` as it is.
+     - None for the limit. The sndr row stays judged on the lowest record,
+       now with the swing limits, compression and sampling error in.
+     - Bench ``model`` at every corner.
    * - V7
      - minor
      - The model's tests miss a flipped, doubled or removed int1 leak, a
        second time constant off by 2 and a non-delaying second integrator.
-     - Open. Tests of the exact loop identity, of x1 with finite gain and of
-       the trim's scaling belong to the model.
-     - Open for the model.
+     - Tests of the exact loop identity, of x1's leak with finite gain
+       against the leaky-integrator formula, of the first step at code 0 and
+       of x2's settling with a slow ota2.
+     - tests/test_model.py, each test shown to fail on its slip by a patch
+       in tests/faults applied to a copy of the model.
    * - V8
      - serious
      - The whole-circuit benches timed out at 35 minutes, and handover

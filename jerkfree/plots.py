@@ -13,7 +13,7 @@ from jerkfree import calibration, model, modelrun, noise
 
 FULL_SCALE_V   = 0.5
 FULL_SCALE_V2  = FULL_SCALE_V ** 2 / 2
-LEVELS_DBFS    = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -14, -10, -8, -6, -4, -3, -2)
+LEVELS_DBFS    = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -14, -10, -8, -6, -4, -3, -2, -1, -0.5, 0)
 TPER           = 1953.1e-9
 TOFF           = 20e-9
 PHASE2_START   = 5 * TPER + TPER / 2 + 9e-9 - TOFF
@@ -210,7 +210,7 @@ def main(argv=None):
         print(f"calibration_code = {code}")
         print(f"calibration_residual_mv = {residual:.4f}")
         for level, value in levels.items():
-            print(f"sndr_at {level:+.0f} dBFS = {value:.2f}")
+            print(f"sndr_at {level:+g} dBFS = {value:.2f}")
     except (PlotError, modelrun.BenchError, model.ModelError, calibration.CalibrationError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

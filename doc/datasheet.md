@@ -276,12 +276,17 @@ With Cu : C1 : C2 = 1 : 8 : 16 and a1 = a2 = 1/4 the sum is proportional to u + 
 | sampled and OTA noise | white, σ = n_white·√OSR a sample; flicker as seeded 1/f noise whose 1 Hz to 2 kHz integral is n_flicker² | noise estimate of the noise bench (code 32 or full trim) | SIMSIDES User Guide, section 2.3.1 |
 | comparator offset and hysteresis | threshold at the comparator input, moved by half the hysteresis toward the last decision, which a negative hysteresis moves away from it | comparator_offset deck | SIMSIDES User Guide, section 2.6 |
 | front-end offset and trim | −offset + t(c) at the first integrator input, t(c) from the measured weight of each bit and sign | trim deck (offset_mv, w0p_mv to w5n_mv) | section 4.2 |
+| gain against swing | the leak of each integrator uses the OTA's incremental gain at its present output a side, the lower of the two polarities, interpolated in the swing table; for int1 only the change from zero swing is applied, since a1 holds the rest | swing1 and swing2 decks (gain against swing a side) | SIMSIDES User Guide, section 2.3.1, Table 2.2 |
+| output swing limit | each state is clipped to the swing a side where the OTA's gain first falls below 20 dB, or to the end of the swing table | swing1 and swing2 decks | SIMSIDES User Guide, section 2.3.1, Table 2.3 |
+| input sampling error | the sampled input falls short by the settle deck's largest sampling error at that input level (after either DAC level), not in CAL | settle deck (sampling error from 0.35 to 0.85 V a side) | SIMSIDES User Guide, section 2.3.1, Table 2.2 |
 
-For int1 the measured a1 already holds the gain error of finite gain, so only its pole comes from the formula. The second integrator settles linearly, because its slew is not measured. The output swing limit, switch nonlinearity, capacitor voltage coefficients and clock jitter are not modelled.
+For int1 the measured a1 already holds the gain error of finite gain, so only its pole comes from the formula. The second integrator settles linearly, because its slew is not measured. The swing decks sweep to ±250 mV a side for ota1 and ±350 mV for ota2, and both OTAs keep more than 20 dB there, so the limits sit at the ends of the tables and are lower than the OTAs' true limits. Capacitor voltage coefficients and clock jitter are not modelled.
 
-The model bench also runs one noisy record of each of eight tones (131 Hz to 1.9 kHz) at levels from −6 to −0.5 dBFS and prints the largest x1 a side up to −0.5 dBFS and the largest x2 a side up to −1 dBFS (rows x1_peak and x2_peak), which the swing benches hold against the OTAs' gain at ±200 mV a side. The integrators are not limited in the model, so the peaks are those of a linear loop.
+The model bench also runs one noisy record of each of eight tones (131 Hz to 1.9 kHz) at levels from −6 to −0.5 dBFS and prints the largest x1 a side up to −0.5 dBFS and the largest x2 a side up to −1 dBFS (rows x1_peak and x2_peak), which the swing benches hold against the OTAs' gain at ±200 mV a side.
 
 The model bench runs the spectrum at −6 dBFS (0.25 V differential at 523 Hz, coherent) over 65,536 samples with a Blackman-Harris window, at code 32 and at full trim (a part whose offset takes the whole trim, with the noise of the full-trim case). One record scatters by about 1 dB with its noise seed, so each case is run with 8 seeds and the judged figure sndr_db is the lowest of the 16 records.
+
+At code 32 the model bench also prints one record at each level from −60 to 0 dBFS, and runs an overload: 2,000 cycles at +0.6 V differential, then the −6 dBFS tone. recovery_cycles counts the cycles after the overload until x1 and x2 stay inside the largest −6 dBFS peaks of the eight seed records, and a project row holds it at 128 cycles or fewer, one output word at R = 128. Without the swing limits the integrators of the model diverge above full scale and never recover.
 
 ## 9 Verification of the logic
 

@@ -4,7 +4,7 @@ Both runs simulate the whole modulator from its schematic at ss_cold (ss MOS, wc
 
 ## 1 Runs
 
-The commands and the cost of both runs are given in the table below. Both ran on commit f67d7cf with the decks, jerkfree/overload.py and the two Makefile targets added to the work tree but not yet committed.
+The commands and the cost of both runs are given in the table below. Both ran on the work tree of commit f67d7cf with the decks, jerkfree/overload.py and the two Makefile targets added but not yet committed, so the trim still had no joined units at code 32 (datasheet, section 4.2).
 
 | item | overload | -6 dBFS tone |
 |---|---|---|
