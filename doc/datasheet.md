@@ -206,7 +206,7 @@ The model bench simulates every parameter of the loop at the corner (ota1 and ot
 | x1 and x2 at −6 dBFS and 523 Hz, a side (mV) | 113 and 50 | 112 and 50 | 110 and 49 |
 | largest x1 (to −0.5 dBFS) and x2 (to −1 dBFS) over eight tones, a side (mV) | 172 and 147 | 157 and 156 | 152 and 157 |
 
-The margin to 80 dB is small. The ideal single-bit loop alone reaches 82.9 dB in one record, because its quantization error is larger than a linear quantizer's and its third harmonic lies at −87.7 dBc, so the circuit noise of 8 to 11 µVrms leaves 1 to 3 dB. With a1 = a2 = 1/4 the largest integrator peaks over eight tones stay below 181 mV a side, and the swing benches hold ota1 at 66 dB or more and ota2 at 44 dB or more at ±200 mV a side (rows ota1_swing_gain and ota2_swing_gain). The recovery from an input beyond full scale, which the plan asks the model to show, was not run, and the model has no swing limit that would show it.
+The margin to 80 dB is small. The ideal single-bit loop alone reaches 82.9 dB in one record, because its quantization error is larger than a linear quantizer's and its third harmonic lies at −87.7 dBc, so the circuit noise of 8 to 11 µVrms leaves 1 to 3 dB. With a1 = a2 = 1/4 the largest integrator peaks over eight tones stay below 181 mV a side, and the swing benches hold ota1 at 66 dB or more and ota2 at 44 dB or more at ±200 mV a side (rows ota1_swing_gain and ota2_swing_gain). The model now carries each integrator's gain against swing and its swing limits, and recovers from 2,000 cycles at +0.6 V differential within the cycles that the recovery_cycles row reports (section 8).
 
 ### 6.3 Offset and calibration
 
@@ -234,7 +234,7 @@ The worst setup path is the 20 ns bound on RSTN into the synchroniser, and D and
 
 ## 7 Curves
 
-The curves below come from the model bench at ff_hot, the corner of the lowest SNDR, in the CI run of section 6, drawn by `make plots` (python3 -m jerkfree.plots). The spectrum is the full-trim record of seed 1, at −6 dBFS with 65,536 samples and a Blackman-Harris window. The SNDR against input level is the model at code 32 with the same parameters, one record a level.
+The curves below come from the model bench at ff_hot, the corner of the lowest SNDR, in the CI run of section 6, drawn by `make plots` (python3 -m jerkfree.plots). The spectrum is the full-trim record of seed 1, at −6 dBFS with 65,536 samples and a Blackman-Harris window. The SNDR against input level is the model at code 32 with the same parameters, swing limits, gain compression and input sampling error included, one record a level from −100 to 0 dBFS.
 
 ![output spectrum at -6 dBFS](spectrum.png)
 

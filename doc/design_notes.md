@@ -169,3 +169,13 @@ The block benches were brought to the conditions that the loop meets: the bias b
 12. **Whole-circuit stops after the comparator change.** With the new comparator and summer, mod_dc on the schematic stopped 3 times at ss_cold and 5 times at ff_hot. The three stops at ss_cold came about 12 ns after CLK falls, where the decision passes the new inverters. The driver went on from the last mid-phase-2 state each time, the density was exactly 0.625 at both corners, and a cycle cost 2.57 and 2.68 s with two runs on the machine. In the clean-clone CI run on commit 04e79fe, with ota1 and int1_sc extracted, mod_dc and agree stopped twice each at tt and never at ss_cold or ff_hot, and the hand-over run four times, with every density exact.
 13. **Trim weights on the mismatch samples.** In the clean-clone CI run on commit 04e79fe the largest bit weight error over the 20 mismatch samples reached 0.337 steps at ss_cold and 0.308 at ff_hot (0.247 at tt), against the project row's 0.25 and 0.19 before the changes above. In sample 9 at ss_cold the two signs of bit 5 measured 15.83 and −15.57 mV against 32 steps of 0.489 mV, a split of 1.7 % that the other bits shared in proportion. Cause: a trim unit that joins the summing node in phase 2 carries the OTA's own offset as well as its tap step, so each joined unit adds −Cu·Vos to the charge whatever the sign, and the weights of the two signs part by 2·Vos/(VTP − VTN). Read at the end of phase 2 in copies of those samples' trim decks with the summing nodes measured, the summing nodes differed by +0.345 mV (ss_cold sample 9) and −0.22 mV (ff_hot sample 6), which gives splits of 1.5 % and 1.0 % on the 45 mV tap; with 32 units on bit 5 that is about 0.7 steps of error for each mV of OTA offset. Running the same two decks at reltol 1e-5 in place of 1e-4 changed the errors by less than 0.004 steps, so it is not solver error. The row was met at 0.19 before the bias block's current came to the block benches (6.2 µA at ss_cold) and int1_sc was redrawn, which changed the samples' OTA offsets; which of the two moved them most was not traced. Fix: while bit 5 is off, the units of bit 4 join the summing node in phase 2 even when they do not step, with their bottom plates held at VCM, so a code of one bit alone differs from code 32 by at most 16 joined units in place of 32. The trim gains a NAND2, a NOR2 and two inverters, and a transmission gate a side (schematic only, the trim block is not drawn). Two counts were tried on the mismatch samples with the cal bench (`signoff sim` at one corner, 20 samples each). With the idle units of bits 0 to 4 all joining, so that 31 or 32 units join at every code, the worst error fell to 0.163 steps at ss_cold and 0.174 at ff_hot, but the noise estimate at code 32 rose from 9.59 to 11.12 µV (ff_hot, 85 C), the full-trim figure, and the model's lowest SNDR record at ff_hot fell from 80.46 to 80.06 dB because the code-32 records then carry full-trim noise as well. With bit 4 alone joining, the worst error is 0.119 steps at tt, 0.192 at ss_cold and 0.229 at ff_hot (ff_hot sample 10), and the estimate at code 32 is 10.41 µV, while full trim stays at 11.25 µV and still sets the noise row. The second was kept, because it meets the row at every sample for half the noise cost in use. Both the residual offset (0.262 mV at worst) and the trim step stay met, and the model bench at ff_hot gives the same lowest SNDR record as before (80.46 dB, full trim). The front-end offset now includes the 16 joined units' share of the OTA offset, which the search cancels like the rest.
 14. **Where the OTA offset comes from.** An operating-point Monte Carlo of the schematic ota1 (unity-gain fixture with a 0.2 V level shift and an ideal common-mode servo, bias block in place, 400 samples, run once outside the project's benches, with the kit's mismatch models) gave an input offset sigma of 0.140 mV at ss_cold, 0.131 mV at tt and 0.132 mV at ff_hot. With mismatch left on one device pair at a time at ss_cold, the input pair gave 0.069 mV, the CMC devices XM12/XM13 0.071 mV, the sink cascodes XM14/XM15 0.068 mV, the sinks XM10/XM11 0.041 mV and the PMOS sources XM4/XM5 0.015 mV. The cascodes count this much because the sinks below them sit below saturation (item 4), so a cascode's threshold moves the sink's current. At ff_hot half of the input pair's share (0.064 of 0.087 mV) comes from the kit's length mismatch, which the model applies once to the whole 144-finger device. Sinks and CMC devices at 2.25 times the area and cascodes at 64/2 µm cut the sigma to 0.099, 0.104 and 0.110 mV at the three corners in the same Monte Carlo, but that resize was not taken: it moves the drawn ota1 and would cut the offset's share in the trim weights by only about a quarter.
+
+## 10 Model at the conditions of use
+
+The model now takes each integrator's gain against output swing and its swing limits from the swing1 and swing2 decks, and the input sampling error from the settle deck, at the corner it judges (datasheet, section 8). The failures met on the way are below.
+
+1. **Peak reference of the recovery count.** The first recovery count took the normal x1 and x2 peaks from one −6 dBFS record of 65,536 samples. A settled loop after the overload passed that record's x1 peak by chance with one of eight noise seeds, which read as 4,075 cycles instead of 17 at ff_hot. The normal peaks are now the largest over all eight seed records, and 2,048 cycles are watched after the overload.
+2. **Swing limits at the ends of the tables.** The swing decks sweep to ±250 mV a side for ota1 and ±350 mV for ota2, and both OTAs keep more than 20 dB there (61.4 and 40.7 dB at ff_hot), so the model clips x1 and x2 at the ends of the tables. The true limits lie further out, so the model clips earlier than the circuit does. In the transistor overload run at ss_cold x1 reached 481 mV and x2 561 mV a side.
+3. **SNDR near full scale.** At ff_hot the model gives 70.6 dB at −1 dBFS and 46.8 dB at 0 dBFS with the new effects, and 70.9 and 43.7 dB without them, so the fall comes from the single-bit second-order loop overloading near full scale and not from the limits.
+4. **Input sampling error.** The sampling shortfall at ff_hot is at most 4.55 ppm of the input and nearly proportional to it, so it leaves no visible mark on SNDR. The settle deck prints the size of each level's error without its sign or the DAC level before it, so the model applies the worst of the two as a shortfall.
+5. **x1 common mode in the loop.** In both transistor runs at ss_cold the x1 output common mode sat 131 mV above VCM just after RSTI was released, settled to about 36 mV above VCM by cycle 50 and stayed there (285 mV above VCM during the overload), while the ota1 bench gives 16.9 mV at ss_cold with CMC at its settled level. The cause was not traced. It costs x1 about 36 mV of swing on one side in steady state, and the highest x1 side in the −6 dBFS run (192.8 mV, cycle 8) falls in the first cycle after the reset.
