@@ -42,15 +42,17 @@ LEAVES  := bias ladder clkgen ota1 int1_sc trim ota2 int2_sc summer comparator
 MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 RUN     := $(PYTHON) -m jerkfree.wholerun benches/handover.sp
 
+# run folder for the driver: $(1) folder, then process, resistor and capacitor
+# corners, temperature and supply (typical at 27 C and 1.2 V when left out)
 define setup
 	rm -rf $(1) && mkdir -p $(1)
 	cat $(LEAVES:%=circuit/%.spice) > $(1)/cells.spice
-	printf '%s\n' ".lib $(MODELS)/models/cornerMOSlv.lib mos_tt" ".lib $(MODELS)/models/cornerRES.lib res_typ" \
-	  ".lib $(MODELS)/models/cornerCAP.lib cap_typ" ".option method=gear" ".temp 27" ".param vdd=1.2" > $(1)/header.spice
+	printf '%s\n' ".lib $(MODELS)/models/cornerMOSlv.lib mos_$(or $(2),tt)" ".lib $(MODELS)/models/cornerRES.lib res_$(or $(3),typ)" \
+	  ".lib $(MODELS)/models/cornerCAP.lib cap_$(or $(4),typ)" ".option method=gear" ".temp $(or $(5),27)" ".param vdd=$(or $(6),1.2)" > $(1)/header.spice
 	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" $(patsubst %,"osdi %",$(wildcard $(MODELS)/osdi/*.osdi)) > $(1)/.spiceinit
 endef
 
-environment = SIGNOFF_DIR=$(1) SIGNOFF_HEADER=$(abspath $(1))/header.spice SIGNOFF_NETLIST=$(abspath $(1))/cells.spice SIGNOFF_VDD=1.2
+environment = SIGNOFF_DIR=$(1) SIGNOFF_HEADER=$(abspath $(1))/header.spice SIGNOFF_NETLIST=$(abspath $(1))/cells.spice SIGNOFF_VDD=$(or $(2),1.2)
 
 # The demo runs the model bench at tt (block decks of about four minutes, then
 # the model) and draws the datasheet curves from its run folder.
@@ -75,28 +77,19 @@ handover: deps
 # overload and -6 dBFS runs at ss_cold, outside CI
 # ------------------------------------------------------------------------------
 
-define setup_ss_cold
-	rm -rf $(1) && mkdir -p $(1)
-	cat $(LEAVES:%=circuit/%.spice) > $(1)/cells.spice
-	printf '%s\n' ".lib $(MODELS)/models/cornerMOSlv.lib mos_ss" ".lib $(MODELS)/models/cornerRES.lib res_wcs" \
-	  ".lib $(MODELS)/models/cornerCAP.lib cap_wcs" ".option method=gear" ".temp -40" ".param vdd=1.08" > $(1)/header.spice
-	printf '%s\n' "set num_threads=1" "set ng_nomodcheck" $(patsubst %,"osdi %",$(wildcard $(MODELS)/osdi/*.osdi)) > $(1)/.spiceinit
-endef
-
-environment_ss_cold = SIGNOFF_DIR=$(1) SIGNOFF_HEADER=$(abspath $(1))/header.spice SIGNOFF_NETLIST=$(abspath $(1))/cells.spice SIGNOFF_VDD=1.08
 OVERLOAD := $(PYTHON) -m jerkfree.overload
 
 # +0.6 V for 64 cycles after the reset, then +0.125 V with 128 cycles allowed
 # for recovery and 512 counted, 712 cycles in all (about 40 minutes of one thread).
 overload: deps
-	$(call setup_ss_cold,build/overload)
-	$(call environment_ss_cold,build/overload) $(OVERLOAD) run benches/overload.sp --cycles 712 --waveform overload.txt
+	$(call setup,build/overload,ss,wcs,wcs,-40,1.08)
+	$(call environment,build/overload,1.08) $(OVERLOAD) run benches/overload.sp --cycles 712 --waveform overload.txt
 	$(OVERLOAD) step build/overload/overload.txt --deck benches/overload.sp --allowance 128 --count 512 --expect 0.625
 
 # -6 dBFS at 2 kHz for 784 cycles (about 40 minutes), beside the ideal loop on the same samples.
 sixdb: deps
-	$(call setup_ss_cold,build/sixdb)
-	$(call environment_ss_cold,build/sixdb) $(OVERLOAD) run benches/sixdb.sp --cycles 784 --waveform sixdb.txt
+	$(call setup,build/sixdb,ss,wcs,wcs,-40,1.08)
+	$(call environment,build/sixdb,1.08) $(OVERLOAD) run benches/sixdb.sp --cycles 784 --waveform sixdb.txt
 	$(OVERLOAD) sine build/sixdb/sixdb.txt --deck benches/sixdb.sp
 
 # sdm_cal runs in Icarus through d_cosim with its search shortened by its
