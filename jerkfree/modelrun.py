@@ -53,6 +53,7 @@ LEVELS_DBFS = (-60.0, -40.0, -20.0, -10.0, -6.0, -3.0, -1.0, 0.0)
 OVERLOAD_V      = 0.6
 OVERLOAD_CYCLES = 2000
 RECOVERY_RECORD = 2048
+RECOVERY_MARGIN = 0.10
 
 # swing and settle deck output
 SWING_HEADER   = "swing a side (mV)   gain (dB)   output CM error (mV)"
@@ -568,6 +569,25 @@ def recovery_cycles(x1, x2, peaks):
     return int(late[-1]) + 1 if late.size else 0
 
 
+def normal_peaks(records, margin=RECOVERY_MARGIN):
+    """x1 and x2 bounds of normal operation, in volts differential, from -6 dBFS records.
+
+    The peak of a noisy loop is a tail figure, so a settled loop after the
+    overload can pass the largest of the records by a fraction of a mV and
+    read as no recovery. The bounds are the largest peak of all records,
+    widened by margin.
+    """
+    if not records:
+        raise BenchError("no -6 dBFS record for the normal peaks")
+    peaks = []
+    for name in ("x1", "x2"):
+        values = [record.get(f"{name}_swing_mv") for record in records]
+        if any(not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0 for value in values):
+            raise BenchError(f"a -6 dBFS record has no {name} peak")
+        peaks.append(max(values) * (1 + margin) / 500)
+    return tuple(peaks)
+
+
 def overload_run(parameters, code, cycles=OVERLOAD_CYCLES, record=RECOVERY_RECORD, level=OVERLOAD_V):
     """x1 and x2 through the -6 dBFS tone that follows cycles at level."""
     modulator = model.Modulator(parameters)
@@ -685,10 +705,7 @@ def bench_model(env, args):
         results[case]["seeds"] = [run["sndr"] for run in scatter]
         if case == "code32":
             levels = sndr_levels(parameters, code)
-            # The normal peaks are the largest of all SEEDS records. One record
-            # alone is exceeded now and then by a settled loop after the
-            # overload, which would read as no recovery.
-            peaks = tuple(max(run[f"{name}_swing_mv"] for run in scatter) / 500 for name in ("x1", "x2"))
+            peaks = normal_peaks(scatter)
             x1, x2, overload = overload_run(parameters, code)
             recovery = {"cycles": recovery_cycles(x1, x2, peaks), "overload": overload}
         table = parameter_table(parameters, sources)

@@ -544,3 +544,17 @@ def test_parameter_table_and_file_keep_the_conditions():
     assert "| x1_limits_mv | -250.00000 250.00000 | mV | swing1 deck table |" in table
     assert "-250: 61.41" in table
     assert model.checked(json.loads(json.dumps(parameters))) == parameters
+
+
+def test_normal_peaks_take_the_largest_record_widened():
+    records = [{"x1_swing_mv": 100.0, "x2_swing_mv": 50.0}, {"x1_swing_mv": 110.0, "x2_swing_mv": 40.0}]
+    assert modelrun.normal_peaks(records) == pytest.approx((0.242, 0.11))
+    assert modelrun.normal_peaks(records[::-1]) == pytest.approx((0.242, 0.11))
+    assert modelrun.normal_peaks(records, margin=0.0) == pytest.approx((0.22, 0.1))
+
+
+@pytest.mark.parametrize("records", [[], [{"x1_swing_mv": 100.0}], [{"x1_swing_mv": 100.0, "x2_swing_mv": float("nan")}],
+                                     [{"x1_swing_mv": 100.0, "x2_swing_mv": 0.0}]])
+def test_missing_normal_peaks_fail(records):
+    with pytest.raises(modelrun.BenchError):
+        modelrun.normal_peaks(records)
