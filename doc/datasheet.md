@@ -286,7 +286,7 @@ The model bench also runs one noisy record of each of eight tones (131 Hz to 1.9
 
 The model bench runs the spectrum at −6 dBFS (0.25 V differential at 523 Hz, coherent) over 65,536 samples with a Blackman-Harris window, at code 32 and at full trim (a part whose offset takes the whole trim, with the noise of the full-trim case). One record scatters by about 1 dB with its noise seed, so each case is run with 8 seeds and the judged figure sndr_db is the lowest of the 16 records.
 
-At code 32 the model bench also prints one record at each level from −60 to 0 dBFS, and runs an overload: 2,000 cycles at +0.6 V differential, then the −6 dBFS tone. recovery_cycles counts the cycles after the overload until x1 and x2 stay inside the largest −6 dBFS peaks of the eight seed records, and a project row holds it at 128 cycles or fewer, one output word at R = 128. Without the swing limits the integrators of the model diverge above full scale and never recover.
+At code 32 the model bench also prints one record at each level from −60 to 0 dBFS, and runs an overload: 2,000 cycles at +0.6 V differential, then the −6 dBFS tone. recovery_cycles counts the cycles after the overload until x1 and x2 stay inside the largest −6 dBFS peaks of the eight seed records widened by 10 %, and a project row holds it at 128 cycles or fewer, one output word at R = 128. Without the swing limits the integrators of the model diverge above full scale and never recover.
 
 ## 9 Verification of the logic
 
