@@ -79,6 +79,7 @@ MODEL_FIGURES = {
     "model.sndr_db":          "model",
     "model.x1_peak_mv":       "model",
     "model.x2_peak_mv":       "model",
+    "model.recovery_cycles":  "model",
     "cal.residual_mv":        "model",
     "agree.density_diff_pct": "model and transistors",
 }

@@ -174,8 +174,9 @@ The block benches were brought to the conditions that the loop meets: the bias b
 
 The model now takes each integrator's gain against output swing and its swing limits from the swing1 and swing2 decks, and the input sampling error from the settle deck, at the corner it judges (datasheet, section 8). The failures met on the way are below.
 
-1. **Peak reference of the recovery count.** The first recovery count took the normal x1 and x2 peaks from one −6 dBFS record of 65,536 samples. A settled loop after the overload passed that record's x1 peak by chance with one of eight noise seeds, which read as 4,075 cycles instead of 17 at ff_hot. The normal peaks were then taken as the largest over all eight seed records, with 2,048 cycles watched after the overload. In the clean-clone CI run on commit d2b9ee8 the count still read 1,243 cycles at ff_hot: the loop had settled by cycle 17, and in cycle 1,242 x2 reached 49.46 mV a side against the largest record's 49.18 mV. The peak of a noisy loop is a tail figure, so the normal bounds are now the largest record's peaks widened by 10 %, the margin of the transistor overload record, and the same parameters then give 17 cycles.
+1. **Peak reference of the recovery count.** The first recovery count took the normal x1 and x2 peaks from one −6 dBFS record of 65,536 samples. A settled loop after the overload passed that record's x1 peak by chance with one of eight noise seeds, which read as 4,075 cycles instead of 17 at ff_hot. The normal peaks were then taken as the largest over all eight seed records, with 2,048 cycles watched after the overload. In the clean-clone CI run on commit d2b9ee8 the count still read 1,243 cycles at ff_hot: the loop had settled by cycle 17, and in cycle 1,242 x2 reached 49.46 mV a side against the largest record's 49.18 mV. The peak of a noisy loop is a tail figure, so the normal bounds are now the largest record's peaks widened by 10 %, the margin of the transistor overload record, and the same parameters then give 17 cycles. In the clean-clone CI run on commit 042a843 the count is 17 cycles at every corner.
 2. **Swing limits at the ends of the tables.** The swing decks sweep to ±250 mV a side for ota1 and ±350 mV for ota2, and both OTAs keep more than 20 dB there (61.4 and 40.7 dB at ff_hot), so the model clips x1 and x2 at the ends of the tables. The true limits lie further out, so the model clips earlier than the circuit does. In the transistor overload run at ss_cold x1 reached 481 mV and x2 561 mV a side.
 3. **SNDR near full scale.** At ff_hot the model gives 70.6 dB at −1 dBFS and 46.8 dB at 0 dBFS with the new effects, and 70.9 and 43.7 dB without them, so the fall comes from the single-bit second-order loop overloading near full scale and not from the limits.
 4. **Input sampling error.** The sampling shortfall at ff_hot is at most 4.55 ppm of the input and nearly proportional to it, so it leaves no visible mark on SNDR. The settle deck prints the size of each level's error without its sign or the DAC level before it, so the model applies the worst of the two as a shortfall.
 5. **x1 common mode in the loop.** In both transistor runs at ss_cold the x1 output common mode sat 131 mV above VCM just after RSTI was released, settled to about 36 mV above VCM by cycle 50 and stayed there (285 mV above VCM during the overload), while the ota1 bench gives 16.9 mV at ss_cold with CMC at its settled level. The cause was not traced. It costs x1 about 36 mV of swing on one side in steady state, and the highest x1 side in the −6 dBFS run (192.8 mV, cycle 8) falls in the first cycle after the reset.
+6. **SNDR margin and the stretch row.** The review of the signed-off modulator (design review, section 5, finding V6) found that the ideal loop alone gives 83.1 to 86.5 dB at −6 dBFS over 12 tones and 4 seeds (82.9 to 84.3 dB on the model's 523 Hz record), and that a perfect circuit with the estimated noise reaches 81.2 dB at 8.7 µV and 80.4 dB at 11.2 µV on that record. The sndr row is therefore in effect a test of the noise estimate, and any change that adds noise fails it. With the conditions of use in the model the lowest record at ff_hot is 80.14 dB in the clean-clone CI run on commit 042a843, against 80.45 dB without them on commit e4e5d68. The 84 dB stretch would need about 4.9 µV of noise at the median tone, below kT/C of a 2.5 pF Cs1, so sndr_stretch stays printed as missed.
