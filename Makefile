@@ -92,13 +92,14 @@ sixdb: deps
 	$(call environment,build/sixdb,1.08) $(OVERLOAD) run benches/sixdb.sp --cycles 784 --waveform sixdb.txt
 	$(OVERLOAD) sine build/sixdb/sixdb.txt --deck benches/sixdb.sp
 
-# sdm_cal runs in Icarus through d_cosim with its search shortened by its
-# parameters (steps of 36 cycles), then 128 cycles are counted after READY.
-# That is 372 cycles, about 21 minutes of one thread, and the result is
-# written to doc/cosim.md whether it passes or not. XSPICE cuts trtol to 1,
-# which costs 1.6 times the CPU time of the analog benches' 7, but with 7 every
-# run stopped with 'timestep too small' at a CLKD edge after 69 to 194 cycles.
-COSIM := --count 32 --wait 4 --reset 8 --hold 8 --margin 0 --settle 8 --measured 128
+# The digital block runs in Icarus through d_cosim, with the search shortened
+# by its parameters (steps of 36 cycles) and sdm_dec at R = 64. The 512 cycles
+# from 8 after READY are counted, 756 cycles in all, about 52 minutes of one
+# thread, and the result is written to doc/cosim.md whether it passes or not.
+# XSPICE cuts trtol to 1, which costs 1.6 times the CPU time of the analog
+# benches' 7, but with 7 every run stopped with 'timestep too small' at a CLKD
+# edge after 69 to 194 cycles.
+COSIM := --count 32 --wait 4 --reset 8 --hold 8 --margin 0 --settle 8 --measured 512
 
 cosim: deps
 	$(call setup,build/cosim)
@@ -113,8 +114,12 @@ test: deps extract pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The mod_dc and supply benches wait for the agree bench's whole-circuit run of
+# their corner, so signoff gets four slots beyond the cores for them.
+JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
+
 signoff:
-	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do echo "signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config; done
 
 # ------------------------------------------------------------------------------
 # crossings of the ranges, outside CI
@@ -138,6 +143,14 @@ crossings:
 	    > build/crossings/$$0/$$1.log 2>&1; echo $$? > build/crossings/$$0/$$1.status'
 	$(PYTHON) -m jerkfree.crossings $(CROSS) build/crossings doc/crossings.md --command "$(CROSS_RUN)" \
 	  $(CROSS_ALL)
+
+# Noise, SNR and droop of the words at every rate, from the full-trim
+# parameters of a model bench run folder (about 3 minutes of one core).
+RATES_RUN ?= build/signoff/modulator/spec/model/ff_hot
+
+.PHONY: rates
+rates:
+	$(PYTHON) -m jerkfree.rates $(RATES_RUN) --out build/rates/rates.md
 
 # ------------------------------------------------------------------------------
 # one bench at one corner

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* cosim.sp    whole modulator with sdm_cal in the loop through d_cosim
+* cosim.sp    whole modulator with its logic in the loop through d_cosim
 * ------------------------------------------------------------------------------
 
 .include sdm_fixture.spice
@@ -26,7 +26,7 @@ AIN    [clkd rstn d] [clkd_l rstn_l d_l] tologic
 .model tologic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p)
 
 ACAL   [clkd_l rstn_l d_l] [cal_l rsti_l tsign_l tmag5_l tmag4_l tmag3_l tmag2_l tmag1_l tmag0_l ready_l] sdmcal
-.model sdmcal d_cosim simulation="ivlng" sim_args=["sdm_cal.vvp"] delay=1n
+.model sdmcal d_cosim simulation="ivlng" sim_args=["sdm_logic.vvp"] delay=1n
 
 AOUT   [cal_l rsti_l tsign_l tmag5_l tmag4_l tmag3_l tmag2_l tmag1_l tmag0_l ready_l]
 +      [cals rstis tsigns tmag5s tmag4s tmag3s tmag2s tmag1s tmag0s readys] fromlogic

@@ -7,6 +7,14 @@
 .param uin   = 0.125
 .param tctl  = 30n
 
+* charge probe on the bench supply, outside the modulator
+* The supply bench reads it at the typical corner. CQ integrates the current
+* that VSUP delivers, 1 V for each uC, and starts at 1 V so that its own
+* charge never sets the time step.
+FQ     qsup   0  VSUP 1
+CQ     qsup   0  1u
+.ic v(qsup)=1
+
 * controls through 1 kOhm, RSTI for the first 8 cycles
 VRSTI  rstis  0  pwl(0 {vdd} {8*period + tctl} {vdd} {8*period + tctl + edge} 0)
 RRSTI  rstis  rsti   1k

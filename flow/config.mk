@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# config.mk    stock flow settings of sdm_cal on ihp-sg13g2
+# config.mk    stock flow settings of sdm_logic on ihp-sg13g2
 # ------------------------------------------------------------------------------
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
@@ -9,14 +9,16 @@ ROOT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 # design
 # ------------------------------------------------------------------------------
 
-export DESIGN_NAME        = sdm_cal
-export DESIGN_NICKNAME    = sdm_cal
+export DESIGN_NAME        = sdm_logic
+export DESIGN_NICKNAME    = sdm_logic
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(ROOT_DIR)/rtl/sdm_cal.sv
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/sdm_logic.sv \
+                            $(ROOT_DIR)/rtl/sdm_cal.sv \
+                            $(ROOT_DIR)/rtl/sdm_dec.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# product parameters, as the defaults of the RTL
+# product parameters of sdm_cal, as the defaults of the RTL
 export VERILOG_TOP_PARAMS = COUNT_CYCLES 16384 MARGIN 4 WAIT_CYCLES 32 RESET_CYCLES 256 HOLD_CYCLES 64
 
 # ------------------------------------------------------------------------------

@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
-# constraint.sdc    sdm_cal timing against the modulator phases
+# constraint.sdc    sdm_logic timing against the modulator phases
 # ------------------------------------------------------------------------------
 
-current_design sdm_cal
+current_design sdm_logic
 
 # ------------------------------------------------------------------------------
 # clock and derate
@@ -33,8 +33,13 @@ set_load 0.02 [all_outputs]
 set_input_delay -clock clkd -max 1100 [get_ports D]
 set_input_delay -clock clkd -min 900  [get_ports D]
 
+# RATE is a static setting from a register on the CLKD side. It is timed with
+# the same window as D, so a change reaches the decimator within one cycle.
+set_input_delay -clock clkd -max 1100 [get_ports {RATE[*]}]
+set_input_delay -clock clkd -min 900  [get_ports {RATE[*]}]
+
 # RSTN comes from the power-on reset with no relation to CLKD, and its release
-# is resynchronised inside, so only the wire to the synchroniser is bounded.
+# is resynchronised inside, so only the wires to the synchronisers are bounded.
 set_input_delay -clock clkd 0 [get_ports RSTN]
 set_max_delay 20 -ignore_clock_latency -from [get_ports RSTN]
 set_false_path -hold -from [get_ports RSTN]
@@ -48,3 +53,8 @@ set_false_path -hold -from [get_ports RSTN]
 set outputs [get_ports {CAL RSTI TSIGN TMAG[*] READY}]
 set_output_delay -clock clkd -max [expr {$clk_period - 900}] $outputs
 set_output_delay -clock clkd -min 0 $outputs
+
+# The word and its strobe are read on CLKD as well and get the same window.
+set words [get_ports {DOUT[*] DRDY}]
+set_output_delay -clock clkd -max [expr {$clk_period - 900}] $words
+set_output_delay -clock clkd -min 0 $words

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# timing.tcl    slack of the routed sdm_cal at one corner
+# timing.tcl    slack of the routed sdm_logic at one corner
 # ------------------------------------------------------------------------------
 
 read_db      $::env(FLOW_ODB)

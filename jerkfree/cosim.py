@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# cosim.py    whole modulator with sdm_cal in the loop
+# cosim.py    whole modulator with its logic in the loop
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -13,14 +13,18 @@ from pathlib import Path
 
 import numpy as np
 
-from jerkfree import calibration, wholerun
+from jerkfree import calibration, decimator, wholerun
 from jerkfree.calibration import Outputs
 from jerkfree.wholerun import GRID, PERIOD, SAMPLE_PHASE, RunError
 
 ROOT = Path(__file__).resolve().parent.parent
-WRAPPER = ROOT / "benches" / "sdm_cal_cosim.sv"
-RTL = ROOT / "rtl" / "sdm_cal.sv"
-VVP = "sdm_cal.vvp"
+WRAPPER = ROOT / "benches" / "sdm_logic_cosim.sv"
+RTL = [ROOT / "rtl" / name for name in ("sdm_logic.sv", "sdm_cal.sv", "sdm_dec.sv")]
+VVP = "sdm_logic.vvp"
+WORDS = "words.txt"
+# R = 64, the rate with the most words after the hand-over
+RATE_CODE = 0
+HANDOVER_LIMIT_PCT = 1.0
 TRIM_STEP = 0.5e-3
 # the ones-density moves by 1 over 1 V at the input
 FULL_SWING = 1.0
@@ -71,7 +75,16 @@ class Result:
     ready_expected: int = -1
     mismatches: list = field(default_factory=list)
     density: float = float("nan")
+    words: list = field(default_factory=list)
+    words_expected: list = field(default_factory=list)
     error: str = ""
+
+    def trimmed(self):
+        return trimmed_density(self.expect, self.final_code) if self.final_code >= 0 else float("nan")
+
+    def word_mismatches(self):
+        differ = sum(1 for one, other in zip(self.words, self.words_expected) if one != other)
+        return differ + abs(len(self.words) - len(self.words_expected))
 
 
 # ------------------------------------------------------------------------------
@@ -79,9 +92,10 @@ class Result:
 # ------------------------------------------------------------------------------
 
 def compile_logic(folder, settings):
-    command = ["iverilog", "-g2012", "-s", "sdm_cal_cosim", "-o", str(folder / VVP)]
-    command += [f"-Psdm_cal_cosim.{name}={value}" for name, value in settings.parameters().items()]
-    command += [str(WRAPPER), str(RTL)]
+    command = ["iverilog", "-g2012", "-s", "sdm_logic_cosim", "-o", str(folder / VVP)]
+    parameters = settings.parameters() | {"RATE_CODE": RATE_CODE}
+    command += [f"-Psdm_logic_cosim.{name}={value}" for name, value in parameters.items()]
+    command += [str(WRAPPER)] + [str(path) for path in RTL]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode:
         raise RunError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
@@ -99,6 +113,40 @@ def reference(rstn, bits, settings):
         decision = int(bits[cycle - 1]) if cycle else 0
         outputs.append(logic.step(int(level), decision))
     return outputs
+
+
+def reference_words(rstn, bits, outputs):
+    """Rising edge and word of every DRDY of sdm_dec, from the cycle model.
+
+    sdm_dec reads READY as sdm_cal drove it before the edge, and the same
+    decision as sdm_cal.
+    """
+    model = decimator.Decimator()
+    found = []
+    for cycle, level in enumerate(rstn):
+        ready = outputs[cycle - 1].ready if cycle else 0
+        decision = int(bits[cycle - 1]) if cycle else 0
+        dout, drdy = model.edge(int(level), int(ready), RATE_CODE, decision)
+        if drdy:
+            found.append((cycle, decimator.signed_word(dout)))
+    return found
+
+
+def logged_words(text, cycles):
+    """Edge and word of every line that the wrapper wrote, each a plain DRDY with a known word."""
+    found = []
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) != 4 or not re.fullmatch(r"\d+", parts[0]) or not re.fullmatch(r"-?\d+", parts[1]):
+            raise RunError(f"{WORDS}: unreadable line {line!r}")
+        if parts[2] != "1" or not re.fullmatch(r"[01]{24}", parts[3]):
+            raise RunError(f"{WORDS}: DRDY {parts[2]} with DOUT {parts[3]}, an unknown output")
+        edge, word = int(parts[0]), int(parts[1])
+        if decimator.signed_word(int(parts[3], 2)) != word:
+            raise RunError(f"{WORDS}: {word} is not the word {parts[3]}")
+        if edge < cycles:
+            found.append((edge, word))
+    return found
 
 
 def planned_cycles(release, settings, settle, measured):
@@ -222,7 +270,7 @@ def shim_reversals(log):
     return len(re.findall(pattern, log)), re.sub(pattern, "", log)
 
 
-def measure(result, vectors, vdd):
+def measure(result, vectors, vdd, folder):
     times = vectors["time"]
     for node in SAVED:
         if f"v({node})" not in vectors:
@@ -248,6 +296,11 @@ def measure(result, vectors, vdd):
         first = result.ready + result.settle
         if first + result.measured <= result.simulated:
             result.density, _ = wholerun.density_error(bits, result.expect, first, result.measured)
+    result.words_expected = reference_words(rstn, bits, actual)
+    path = folder / WORDS
+    if not path.is_file():
+        raise RunError(f"the logic wrote no {WORDS}")
+    result.words = logged_words(path.read_text(), result.simulated)
 
 
 # ------------------------------------------------------------------------------
@@ -259,17 +312,20 @@ def render(result):
     threshold = calibration.threshold(settings.count, settings.margin)
     failed = result.error or result.stop or result.mismatches or result.density != result.density
     lines = [
-        "# Whole-circuit run with sdm_cal in the loop",
+        "# Whole-circuit run with the logic in the loop",
         "",
         "<!-- generated by python3 -m jerkfree.cosim (make cosim) from its last run; not edited by hand -->",
         "",
-        "The whole modulator was simulated on transistors in ngspice with the calibration logic sdm_cal in the "
-        "loop. ngspice's d_cosim ran the RTL in Icarus Verilog (simulation ivlng). CLKD, D and RSTN reach the "
-        "logic through adc_bridge at mid-supply, and CAL, RSTI, TSIGN and TMAG[5:0] leave it through dac_bridge "
-        "with 2 ns edges and drive the modulator through 1 kOhm each. The search is shortened through the RTL "
-        "parameters, so the count cannot resolve the offset (one trim step of 0.5 mV moves a count of "
-        f"{settings.count} cycles by {settings.count * 0.0005:.3f} ones). The run shows the logic and the "
-        "transistors working together, not the calibration result, which the logic and cal benches judge.",
+        "The whole modulator was simulated on transistors in ngspice with the digital block sdm_logic "
+        "(the calibration logic sdm_cal and the decimator sdm_dec) in the loop. ngspice's d_cosim ran the RTL in "
+        "Icarus Verilog (simulation ivlng). CLKD, D and RSTN reach the logic through adc_bridge at mid-supply, and "
+        "CAL, RSTI, TSIGN and TMAG[5:0] leave it through dac_bridge with 2 ns edges and drive the modulator "
+        "through 1 kOhm each. sdm_dec runs at R = 64 and its words are written by the Icarus wrapper, since "
+        "they have no analog load. The search is shortened through the RTL parameters, so the count cannot "
+        "resolve the offset (one trim step of 0.5 mV moves a count of "
+        f"{settings.count} cycles by {settings.count * 0.0005:.3f} ones). The hand-over is therefore judged "
+        "against the input plus the trim of the code that the logic chose. The calibration result itself is "
+        "judged by the logic and cal benches.",
         "",
         "## 1 Run",
         "",
@@ -318,18 +374,45 @@ def render(result):
         "## 3 Hand-over",
         "",
     ]
-    if result.density == result.density:
-        error = abs(result.density - result.expect) * 100
+    if result.density == result.density and result.final_code >= 0:
+        trimmed = result.trimmed()
+        error = abs(result.density - trimmed) * 100
+        verdict = "within" if error <= HANDOVER_LIMIT_PCT else "outside"
+        lines.append(f"The final code adds {trim_v(result.final_code) * 1e3:+.1f} mV at the input with the "
+                     f"nominal step of 0.5 mV, so the loop should give a ones-density of {trimmed:.4f} after the "
+                     f"hand-over. Over the {result.measured} cycles that start {result.settle} cycles after READY "
+                     f"the ones-density is {result.density:.4f}, an error of {error:.2f} %, {verdict} the 1 % of "
+                     f"the handover row of the specification. Against the untrimmed {result.expect:.3f} the "
+                     f"error is {abs(result.density - result.expect) * 100:.2f} %.")
+    elif result.density == result.density:
         lines.append(f"Over the {result.measured} cycles that start {result.settle} cycles after READY the "
-                     f"ones-density is {result.density:.4f} against {result.expect:.3f}, an error of "
-                     f"{error:.2f} % (the handover row of the specification allows 1 %).")
-        if result.final_code >= 0:
-            trimmed = trimmed_density(result.expect, result.final_code)
-            lines.append(f"The final code adds {trim_v(result.final_code) * 1e3:+.1f} mV at the input with the "
-                         f"nominal step of 0.5 mV, which moves the expected density to {trimmed:.4f}, an error of "
-                         f"{abs(result.density - trimmed) * 100:.2f} %.")
+                     f"ones-density is {result.density:.4f}. No final code was read, so no trimmed density "
+                     "was judged.")
     else:
         lines.append("No ones-density was measured after READY.")
+    lines += [
+        "",
+        "## 4 Words",
+        "",
+        "The words of sdm_dec at R = 64 are compared below with the cycle model of the decimator "
+        "(jerkfree.decimator) on the sampled decisions, RSTN and READY of the same run. A word of 2^23 stands "
+        "for +0.5 V at the input.",
+        "",
+        "| rising edge | sdm_dec | reference | input (mV) |",
+        "|---|---|---|---|",
+    ]
+    logged = dict(result.words)
+    expected = dict(result.words_expected)
+    for edge in sorted(set(logged) | set(expected)):
+        one, other = logged.get(edge), expected.get(edge)
+        volts = f"{(one if one is not None else other) / 2 ** 23 * 500:+.2f}"
+        lines.append(f"| {edge} | {one if one is not None else 'none'} | "
+                     f"{other if other is not None else 'none'} | {volts} |")
+    if not logged and not expected:
+        lines.append("| none | | | |")
+    count = result.word_mismatches()
+    lines += ["", f"{len(result.words)} words were written and {len(result.words_expected)} expected, with "
+              f"{count} {'mismatch' if count == 1 else 'mismatches'}."]
     return "\n".join(lines) + "\n"
 
 
@@ -348,8 +431,10 @@ def report_lines(result):
         "density_err_pct": f"{abs(result.density - result.expect) * 100:.4f}",
     }
     if result.final_code >= 0:
-        trimmed = trimmed_density(result.expect, result.final_code)
-        values["trimmed_density_err_pct"] = f"{abs(result.density - trimmed) * 100:.4f}"
+        values["trimmed_density"] = f"{result.trimmed():.6f}"
+        values["trimmed_density_err_pct"] = f"{abs(result.density - result.trimmed()) * 100:.4f}"
+    values["words"] = len(result.words)
+    values["word_mismatches"] = result.word_mismatches()
     return [f"{name} = {value}" for name, value in values.items()]
 
 
@@ -382,13 +467,18 @@ def main(argv=None):
         compile_logic(folder, settings)
         vectors, result.cpu_s, result.stop, result.reversals = simulate(body, planned, folder, os.environ["SIGNOFF_HEADER"], netlist,
                                                                         args.tmax, args.trtol)
-        measure(result, vectors, vdd)
+        measure(result, vectors, vdd, folder)
         if result.stop:
             raise RunError(f"ngspice stopped: {result.stop}")
         if result.mismatches:
             raise RunError(f"the logic differs from its reference in {len(result.mismatches)} cycles")
         if result.density != result.density:
             raise RunError("no ones-density after READY")
+        if result.word_mismatches():
+            raise RunError(f"sdm_dec differs from its reference in {result.word_mismatches()} words")
+        if abs(result.density - result.trimmed()) * 100 > HANDOVER_LIMIT_PCT:
+            raise RunError(f"the density after hand-over misses the trimmed {result.trimmed():.4f} by more than "
+                           f"{HANDOVER_LIMIT_PCT:g} %")
     except (RunError, calibration.CalibrationError, OSError, ValueError, KeyError) as error:
         print(f"cosim: {error}", file=sys.stderr)
         if result is not None:

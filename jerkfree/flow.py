@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# flow.py    stock OpenROAD flow and slack of sdm_cal
+# flow.py    stock OpenROAD flow and slack of sdm_logic
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "sdm_cal"
+DESIGN = "sdm_logic"
 THREADS = 2
 
 # Liberty of each corner and the scale of wire R and C against the nominal rules
@@ -53,6 +53,25 @@ def metric_violations(metrics):
     if not isinstance(value, int) or value < 0:
         raise FlowError(f"route metrics give {value!r} violations")
     return value
+
+
+def size(metrics):
+    """Cell count, cell area in um2 and utilisation in % from the final report's metrics."""
+    keys = ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell",
+            "finish__design__instance__utilization__stdcell")
+    try:
+        found = json.loads(metrics)
+        count, area, utilisation = (found[key] for key in keys)
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"the final metrics hold no cell count, area or utilisation: {error}") from None
+    if not isinstance(count, int) or count <= 0:
+        raise FlowError(f"final metrics give {count!r} cells")
+    for value in (area, utilisation):
+        if not isinstance(value, (int, float)) or not 0 < value < 1e9:
+            raise FlowError(f"final metrics give {value!r} for area or utilisation")
+    if utilisation > 1:
+        raise FlowError(f"utilisation {utilisation} is not a fraction")
+    return count, float(area), 100 * utilisation
 
 
 def slacks(log):
@@ -123,6 +142,8 @@ def flow(work, flow_home):
     if metric_violations(read(logs / "5_2_route.json")) != violations:
         raise FlowError("route log and route metrics disagree on the violation count")
 
+    cells = size(read(logs / "6_report.json"))
+
     odb = results / "6_final.odb"
     if not odb.is_file():
         raise FlowError(f"no final database {odb}")
@@ -139,7 +160,7 @@ def flow(work, flow_home):
         log = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "timing.tcl")],
                   work, f"timing_{corner}.log", environment)
         values[corner] = slacks(log)
-    return violations, values
+    return violations, values, cells
 
 
 def main(argv=None):
@@ -160,7 +181,7 @@ def main(argv=None):
             shutil.rmtree(work)
         work.mkdir(parents=True)
 
-        violations, values = flow(work, flow_home)
+        violations, values, (count, area, utilisation) = flow(work, flow_home)
         (setup, setup_corner), (hold, hold_corner) = worst(values)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"route_violations = {violations}")
@@ -171,6 +192,7 @@ def main(argv=None):
         print(f"hold_slack_ns = {hold:.4f}")
         print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
         print(f"note: worst setup at {setup_corner}, worst hold at {hold_corner}, OpenROAD on {THREADS} threads")
+        print(f"note: {count} cells, {area:.0f} um2 of cells, {utilisation:.1f} % of the core")
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# logicrun.py    reset test and cocotb bench of sdm_cal
+# logicrun.py    reset tests and cocotb benches of sdm_cal and sdm_dec
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -8,6 +8,7 @@ import re
 import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from jerkfree.logicloop import BUILDS
@@ -17,6 +18,10 @@ RTL = ROOT / "rtl" / "sdm_cal.sv"
 RESET_BENCH = ROOT / "benches" / "sdm_cal_reset.sv"
 TOPLEVEL = "sdm_cal"
 BENCH_MODULE = "jerkfree.logicbench"
+DEC_RTL = ROOT / "rtl" / "sdm_dec.sv"
+DEC_RESET_BENCH = ROOT / "benches" / "sdm_dec_reset.sv"
+DEC_TOPLEVEL = "sdm_dec"
+DEC_MODULE = "jerkfree.decbench"
 SEED = 1
 
 RESET_FIGURES = ("checks", "reset_errors", "unknown_outputs")
@@ -52,6 +57,14 @@ def bench_summary(text, build):
     if len(lines) != 1:
         raise LogicRunError(f"bench {build} printed {len(lines)} closing lines, not one")
     return {"failures": int(lines[0][0]), "cases": int(lines[0][1])}
+
+
+def dec_summary(text):
+    """Failures, least cases at one rate and words compared, from the decimator bench."""
+    lines = re.findall(r"(?m)^bench decimator: failures (\d+) cases_min (\d+) words (\d+)\s*$", text)
+    if len(lines) != 1:
+        raise LogicRunError(f"the decimator bench printed {len(lines)} closing lines, not one")
+    return {"failures": int(lines[0][0]), "cases_min": int(lines[0][1]), "words": int(lines[0][2])}
 
 
 def case_lines(text):
@@ -107,10 +120,12 @@ def run_tool(command, log, seconds):
     return text
 
 
-def reset_test(folder):
+def reset_test(folder, sources=None):
+    """Reset test of sdm_cal, or of the RTL and bench given in sources."""
+    rtl, reset_bench = sources or (RTL, RESET_BENCH)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset.vvp"
-    run_tool(["iverilog", "-g2012", "-o", str(image), str(RTL), str(RESET_BENCH)],
+    run_tool(["iverilog", "-g2012", "-o", str(image), str(rtl), str(reset_bench)],
              folder / "compile.log", COMPILE_SECONDS)
     text = run_tool(["vvp", "-n", str(image)], folder / "reset.log", SIMULATION_SECONDS)
     found = figures(text, RESET_FIGURES)
@@ -138,6 +153,24 @@ def bench(folder, build):
     return bench_summary(text, build), case_lines(text)
 
 
+def dec_bench(folder):
+    from cocotb_tools.runner import get_runner
+
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    limited(COMPILE_SECONDS, runner.build, sources=[DEC_RTL], hdl_toplevel=DEC_TOPLEVEL, build_dir=folder,
+            timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+    log = folder / "bench.log"
+    try:
+        results = limited(SIMULATION_SECONDS, runner.test, test_module=DEC_MODULE, hdl_toplevel=DEC_TOPLEVEL,
+                          build_dir=folder, test_dir=folder, seed=SEED, log_file=log)
+    except RuntimeError as error:
+        raise LogicRunError(f"decimator bench: {error}, see {log}") from None
+    results_clean(results)
+    text = log.read_text()
+    return dec_summary(text), case_lines(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jerkfree.logicrun")
     parser.add_argument("--out", help="run folder, $SIGNOFF_DIR by default")
@@ -151,20 +184,30 @@ def main(argv=None):
         if str(ROOT) not in sys.path:
             sys.path.insert(0, str(ROOT))
 
-        reset = reset_test(out / "reset")
-        failures, cases = reset["reset_errors"], 0
+        cal_reset = reset_test(out / "reset")
+        dec_reset = reset_test(out / "dec_reset", (DEC_RTL, DEC_RESET_BENCH))
+        reset = {name: cal_reset[name] + dec_reset[name] for name in RESET_FIGURES}
+        failures, cases = cal_reset["reset_errors"], 0
         for build in args.build or BUILDS:
             summary, lines = bench(out / build, build)
             for line in lines:
                 print(f"{build} {line}")
             failures += summary["failures"]
             cases += summary["cases"]
+        started = time.time()
+        decimator, lines = dec_bench(out / "decimator")
+        for line in lines:
+            print(f"decimator {line}")
+        print(f"decimator bench: {time.time() - started:.0f} s")
 
         print(f"reset_checks = {reset['checks']}")
         print(f"reset_errors = {reset['reset_errors']}")
         print(f"unknown_outputs = {reset['unknown_outputs']}")
         print(f"failures = {failures}")
         print(f"cases = {cases}")
+        print(f"dec_failures = {decimator['failures'] + dec_reset['reset_errors']}")
+        print(f"dec_cases_min = {decimator['cases_min']}")
+        print(f"dec_words = {decimator['words']}")
     except (LogicRunError, OSError, subprocess.SubprocessError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

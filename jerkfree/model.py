@@ -255,9 +255,9 @@ def flicker_noise(rng, length, inband_vrms):
     """1/f noise shaped from seeded white noise.
 
     Its density K/f integrates to inband_vrms squared from FLICKER_HZ to the
-    band edge. Nothing is made below the first bin of the record (3.9 Hz for
-    a block of NOISE_BLOCK samples), where it would only be a slow offset, so
-    the record holds less than that integral.
+    band edge and holds on below FLICKER_HZ. Nothing is made below the first
+    bin, 1/length (3.9 Hz for a block of NOISE_BLOCK samples), and the
+    sequence repeats over length.
     """
     if inband_vrms == 0:
         return np.zeros(length)
@@ -372,12 +372,24 @@ class Modulator:
         self.rng = np.random.default_rng(self.seed)
         self.noise_left = np.zeros(0)
         self.position = 0
+        self.block = NOISE_BLOCK
+
+    def fit_noise(self, length):
+        """Size the next noise block for a run of length steps.
+
+        What is left of the present block is used first. Where the rest needs
+        more than NOISE_BLOCK samples it becomes one block, so its flicker
+        reaches down to 1/(its length) instead of stopping at 3.9 Hz in
+        independent blocks. Shorter runs draw the same blocks as before.
+        """
+        self.block = max(NOISE_BLOCK, length - (self.noise_left.size - self.position))
 
     def next_noise(self):
         if self.position >= self.noise_left.size:
             p = self.parameters
-            white = self.rng.standard_normal(NOISE_BLOCK) * p["noise_white_uvrms"] * 1e-6 * math.sqrt(OSR)
-            self.noise_left = white + flicker_noise(self.rng, NOISE_BLOCK, p["noise_flicker_uvrms"] * 1e-6)
+            length, self.block = self.block, NOISE_BLOCK
+            white = self.rng.standard_normal(length) * p["noise_white_uvrms"] * 1e-6 * math.sqrt(OSR)
+            self.noise_left = white + flicker_noise(self.rng, length, p["noise_flicker_uvrms"] * 1e-6)
             self.position = 0
         value = self.noise_left[self.position]
         self.position += 1
@@ -415,16 +427,22 @@ class Modulator:
         return self.bit
 
     def run(self, inputs):
-        """Bits, x1 and x2 (after each cycle) for a sequence of inputs in volts."""
+        """Bits, x1 and x2 (after each cycle) for a sequence of inputs in volts.
+
+        A run longer than NOISE_BLOCK gets its flicker over the whole run
+        (see fit_noise).
+        """
         inputs = np.asarray(inputs, dtype=float)
         if inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
             raise ModelError("inputs must be a finite sequence of volts")
+        self.fit_noise(inputs.size)
         bits = np.zeros(inputs.size, dtype=np.int8)
         x1 = np.zeros(inputs.size)
         x2 = np.zeros(inputs.size)
         for index, value in enumerate(inputs.tolist()):
             bits[index] = self.step(value)
             x1[index], x2[index] = self.x1, self.x2
+        self.block = NOISE_BLOCK
         return bits, x1, x2
 
 

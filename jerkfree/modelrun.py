@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jerkfree import calibration, model, noise, wholerun
+from jerkfree import calibration, decimator, model, noise, wholerun
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -77,6 +77,8 @@ AGREE_CYCLES = 528
 AGREE_SKIP   = 16
 AGREE_COUNT  = 512
 RESET_CYCLES = 8
+# decimation of the transistor bits, the rate with the most words in 512 cycles
+DEC_RATE     = 64
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf|-inf)\s*$")
 # ngspice goes on after a failed gmin or source stepping, so those warnings pass
@@ -767,6 +769,8 @@ def bench_model(env, args):
 
 def bench_agree(env, args):
     folder, header, netlist = env["folder"], env["header"], env["netlist"]
+    # the whole run first, since the mod_dc and supply benches wait for it
+    bits, seconds, stops = whole_bits(folder, header, netlist, env["vdd"], args.cycles)
     measured = ota_parameters(folder, header, netlist)
     settle = run_deck("settle", folder, header, netlist)
     measured["ota1_slew_v_per_us"] = need(settle, "slew_v_per_us", "settle")
@@ -791,11 +795,16 @@ def bench_agree(env, args):
     expected = model.ideal_parameters()
     model_density = dc_density(parameters, AGREE_INPUT, args.cycles, AGREE_SKIP, count)
     ideal_density = dc_density(expected, AGREE_INPUT, args.cycles, AGREE_SKIP, count)
-    transistor_density, seconds = whole_density(folder, header, netlist, env["vdd"], args.cycles, count)
+    transistor_density, _ = wholerun.density_error(bits, 0.5 + AGREE_INPUT, AGREE_SKIP, count)
+    words, reference, mismatches = decimated(bits[AGREE_SKIP:AGREE_SKIP + count], folder)
 
     print("note: the model runs without noise, because the transistors are silent in an ngspice transient")
     print(f"note: ones-density over cycles {AGREE_SKIP} to {AGREE_SKIP + count - 1} at +1/4 full scale, "
           f"RSTI for the first {RESET_CYCLES} cycles")
+    print(f"note: sdm_dec at R = {DEC_RATE} takes the same {count} bits with READY from cycle {AGREE_SKIP}")
+    for index, (got, want) in enumerate(zip(words, reference)):
+        print(f"note: word {index}, sdm_dec {got}, reference {want}")
+    print(f"stops = {stops}")
     show("a1", measured["a1"])
     show("offset_mv", measured["offset_mv"])
     show("ideal_density", ideal_density)
@@ -803,26 +812,46 @@ def bench_agree(env, args):
     show("transistor_density", transistor_density)
     show("cpu_s_per_cycle", seconds / args.cycles, 4)
     show("density_diff_pct", 100 * abs(model_density - transistor_density))
+    print(f"dec_words = {len(words)}")
+    print(f"dec_mismatches = {mismatches}")
 
 
-def whole_density(folder, header, netlist, vdd, cycles, count):
-    """Ones-density of the whole circuit on mod_dc, run as the mod_dc bench runs it."""
+def whole_bits(folder, header, netlist, vdd, cycles):
+    """Bits of the whole circuit on mod_dc, run as the mod_dc bench would run it.
+
+    The run's bits and charge probe are left in the folder, where the mod_dc
+    and supply benches of the same corner read them.
+    """
     known = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     # the deck text exactly as the mod_dc bench gives it to wholerun
     body = wholerun.join_continuations(wholerun.strip_analysis(wholerun.expand(ROOT / DECKS["mod_dc"], known)))
     scope = wholerun.parameters(body)
     scope["vdd"] = vdd
-    if abs(scope.get("uin", math.nan) - AGREE_INPUT) > 1e-9:
-        raise BenchError(f"mod_dc drives uin = {scope.get('uin')}, not {AGREE_INPUT} V")
-    vectors, seconds, stops = wholerun.simulate(body, cycles, folder, header, Path(netlist), scope)
-    times = vectors["time"]
-    if "v(d)" not in vectors:
-        raise BenchError("the whole run saved no v(d)")
-    instants = (np.arange(cycles) + wholerun.SAMPLE_PHASE) * wholerun.PERIOD
-    bits = wholerun.bits_from(wholerun.sample(times, vectors["v(d)"], instants), vdd)
-    density, _ = wholerun.density_error(bits, 0.5 + AGREE_INPUT, AGREE_SKIP, count)
-    print(f"stops = {stops}")
-    return density, seconds
+    try:
+        if abs(scope.get("uin", math.nan) - AGREE_INPUT) > 1e-9:
+            raise BenchError(f"mod_dc drives uin = {scope.get('uin')}, not {AGREE_INPUT} V")
+        vectors, seconds, stops = wholerun.simulate(body, cycles, folder, header, Path(netlist), scope)
+        times = vectors["time"]
+        if "v(d)" not in vectors:
+            raise BenchError("the whole run saved no v(d)")
+        instants = (np.arange(cycles) + wholerun.SAMPLE_PHASE) * wholerun.PERIOD
+        bits = wholerun.bits_from(wholerun.sample(times, vectors["v(d)"], instants), vdd)
+        charges = wholerun.boundary_charges(times, vectors, cycles)
+    except (BenchError, wholerun.RunError, OSError, ValueError) as error:
+        wholerun.write_result(folder, {"error": str(error)})
+        raise
+    wholerun.write_result(folder, {"deck": Path(DECKS["mod_dc"]).name, "vdd": vdd, "parameters": scope,
+                                   "cycles": cycles, "bits": [int(bit) for bit in bits], "charges": charges,
+                                   "seconds": seconds, "stops": stops})
+    return bits, seconds, stops
+
+
+def decimated(bits, folder):
+    """Words of sdm_dec in Icarus at R = 64 on the transistor bits, against the reference."""
+    expected = decimator.decimate([int(bit) for bit in bits], DEC_RATE)
+    words = decimator.icarus_words([int(bit) for bit in bits], decimator.RATES.index(DEC_RATE), folder / "dec")
+    mismatches = sum(1 for got, want in zip(words, expected) if got != want) + abs(len(words) - len(expected))
+    return words, expected, mismatches
 
 
 def bench_cal(env, args):
@@ -866,7 +895,7 @@ def main(argv=None):
         {"model": bench_model, "agree": bench_agree, "cal": bench_cal}[args.bench](env, args)
         print(f"note: {args.bench} bench took {time.monotonic() - start:.0f} s")
     except (BenchError, model.ModelError, calibration.CalibrationError, noise.NoiseError, wholerun.RunError,
-            OSError, ValueError, subprocess.TimeoutExpired) as error:
+            decimator.DecimatorError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"modelrun: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,10 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +29,10 @@ SETTINGS = (
 )
 FALLBACK_CYCLES = 16
 MOST_STOPS = 12
+# Every run leaves its bits and charge probes here, so that another bench of
+# the same corner can judge them without a second whole-circuit run.
+RESULT = "wholerun.json"
+POLL_SECONDS = 15
 
 
 class RunError(Exception):
@@ -241,6 +248,70 @@ def analysis_seconds(log):
 
 
 # ------------------------------------------------------------------------------
+# runs shared between benches
+# ------------------------------------------------------------------------------
+
+def write_result(folder, record):
+    """Result of this run, written whole or not at all."""
+    partial = Path(folder) / (RESULT + ".part")
+    partial.write_text(json.dumps(record))
+    partial.replace(Path(folder) / RESULT)
+
+
+def sibling(folder, bench):
+    """Run folder of another bench at the same corner of this sign-off run, or None.
+
+    signoff empties its output folder at the start of every run, so a folder
+    found here belongs to the present run.
+    """
+    folder = Path(folder).resolve()
+    other = folder.parent.parent / bench / folder.name
+    return other if other.is_dir() else None
+
+
+def await_result(other, poll=POLL_SECONDS):
+    """Result of a sibling run, once it is written. The bench's own time-out bounds the wait."""
+    path = Path(other) / RESULT
+    while not path.is_file():
+        time.sleep(poll)
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as error:
+        raise RunError(f"{path}: unreadable result, {error}") from None
+    if not isinstance(record, dict):
+        raise RunError(f"{path}: no result record")
+    if "error" in record:
+        raise RunError(f"the run in {other} failed: {record['error']}")
+    missing = [key for key in ("deck", "vdd", "parameters", "cycles", "bits", "charges", "seconds", "stops")
+               if key not in record]
+    if missing:
+        raise RunError(f"{path}: no {', '.join(missing)}")
+    if len(record["bits"]) != record["cycles"] or any(bit not in (0, 1) for bit in record["bits"]):
+        raise RunError(f"{path}: {len(record['bits'])} bits for {record['cycles']} cycles, or a bit not 0 or 1")
+    return record
+
+
+def matching(record, deck, scope, cycles, names=("uin",)):
+    """Refuse a sibling result whose input, supply or length differs from this bench's."""
+    if abs(record["vdd"] - scope["vdd"]) > 1e-9:
+        raise RunError(f"the shared run is at {record['vdd']} V, this bench at {scope['vdd']} V")
+    for name in names:
+        ours, theirs = scope.get(name, math.nan), record["parameters"].get(name, math.nan)
+        if not abs(ours - theirs) <= 1e-12:
+            raise RunError(f"{record['deck']} runs {name} = {theirs}, {Path(deck).name} {name} = {ours}")
+    if record["cycles"] < cycles:
+        raise RunError(f"the shared run has {record['cycles']} cycles, {cycles} needed")
+
+
+def boundary_charges(times, vectors, cycles):
+    """Charge-probe nodes (named q...) at every cycle boundary."""
+    edges = np.arange(cycles + 1) * PERIOD
+    edges[-1] = min(edges[-1], times[-1])
+    return {key: sample(times, values, edges).tolist() for key, values in vectors.items()
+            if re.fullmatch(r"v\(q\w*\)", key)}
+
+
+# ------------------------------------------------------------------------------
 # run
 # ------------------------------------------------------------------------------
 
@@ -322,23 +393,41 @@ def main(argv=None):
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="replace the value of one of the deck's own .param lines")
     parser.add_argument("--waveform", default="", help="write cycle, bit and x1 to this file in the run folder")
+    parser.add_argument("--reuse", default="", metavar="BENCH",
+                        help="judge the run of BENCH at this corner when this sign-off run holds one")
     args = parser.parse_args(argv)
+    folder = None
     try:
         folder, vdd, netlist, known = environment(args.deck)
         body = override(join_continuations(strip_analysis(expand(args.deck, known))), args.param)
         scope = {"vdd": vdd} | parameters(body)
         scope["vdd"] = vdd
-        vectors, seconds, stops = simulate(body, args.cycles, folder, os.environ["SIGNOFF_HEADER"], netlist, scope)
-        times = vectors["time"]
-        instants = (np.arange(args.cycles) + SAMPLE_PHASE) * PERIOD
-        for node in ("v(d)", "v(xdut.x1p)", "v(xdut.x1n)"):
-            if node not in vectors:
-                raise RunError(f"no vector {node}")
-        bits = bits_from(sample(times, vectors["v(d)"], instants), vdd)
-        x1 = sample(times, vectors["v(xdut.x1p)"] - vectors["v(xdut.x1n)"], instants)
-        if args.waveform:
-            np.savetxt(folder / args.waveform, np.column_stack([np.arange(args.cycles), bits, x1]),
-                       header="cycle d x1_v", fmt=["%d", "%d", "%.6e"])
+        other = sibling(folder, args.reuse) if args.reuse else None
+        if other:
+            record = await_result(other)
+            matching(record, args.deck, scope, args.cycles)
+            bits = np.array(record["bits"], dtype=bool)[:args.cycles]
+            charges = {key: np.array(values[:args.cycles + 1]) for key, values in record["charges"].items()}
+            seconds, stops = record["seconds"] * args.cycles / record["cycles"], record["stops"]
+            print(f"note: bits and charge from the {record['deck']} run of this corner, {record['cycles']} cycles "
+                  f"in {other}")
+        else:
+            vectors, seconds, stops = simulate(body, args.cycles, folder, os.environ["SIGNOFF_HEADER"], netlist, scope)
+            times = vectors["time"]
+            instants = (np.arange(args.cycles) + SAMPLE_PHASE) * PERIOD
+            for node in ("v(d)", "v(xdut.x1p)", "v(xdut.x1n)"):
+                if node not in vectors:
+                    raise RunError(f"no vector {node}")
+            bits = bits_from(sample(times, vectors["v(d)"], instants), vdd)
+            charges = {key: np.array(values) for key, values in boundary_charges(times, vectors, args.cycles).items()}
+            write_result(folder, {"deck": Path(args.deck).name, "vdd": vdd, "parameters": scope,
+                                  "cycles": args.cycles, "bits": [int(bit) for bit in bits],
+                                  "charges": {key: values.tolist() for key, values in charges.items()},
+                                  "seconds": seconds, "stops": stops})
+            if args.waveform:
+                x1 = sample(times, vectors["v(xdut.x1p)"] - vectors["v(xdut.x1n)"], instants)
+                np.savetxt(folder / args.waveform, np.column_stack([np.arange(args.cycles), bits, x1]),
+                           header="cycle d x1_v", fmt=["%d", "%d", "%.6e"])
         print(f"cpu_s_per_cycle = {seconds / args.cycles:.4f}")
         print(f"stops = {stops}")
         for spec in args.density:
@@ -348,12 +437,18 @@ def main(argv=None):
             print(f"{name} = {error:.6f}")
         if args.supply:
             node, farad, name, skip, count = args.supply.split(":")
-            if f"v({node})" not in vectors:
-                raise RunError(f"no vector v({node})")
-            current = mean_current(times, vectors[f"v({node})"], float(farad), int(skip), int(count))
+            if f"v({node})" not in charges:
+                raise RunError(f"no charge probe v({node})")
+            edges = np.arange(len(charges[f"v({node})"])) * PERIOD
+            current = mean_current(edges, charges[f"v({node})"], float(farad), int(skip), int(count))
             print(f"{name} = {current * 1e6:.4f}")
     except (RunError, OSError, ValueError) as error:
         print(f"wholerun: {error}", file=sys.stderr)
+        if folder is not None and not args.reuse:
+            try:
+                write_result(folder, {"error": str(error)})
+            except OSError:
+                pass
         return 1
     return 0
 

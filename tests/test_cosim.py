@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_cosim.py    measurement of the run with sdm_cal in the loop
+# test_cosim.py    measurement of the run with the logic in the loop
 # ------------------------------------------------------------------------------
+
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jerkfree import calibration, cosim
+from jerkfree import calibration, cosim, decimator
 from jerkfree.calibration import Outputs
 from jerkfree.cosim import Result, Settings
 from jerkfree.wholerun import RunError
@@ -145,3 +148,68 @@ def test_shim_reversals_are_counted_not_stops():
     assert count == 2
     assert "Icarus" not in rest and "Timestep too small" in rest
     assert cosim.shim_reversals("Error: singular matrix\n") == (0, "Error: singular matrix\n")
+
+
+# ------------------------------------------------------------------------------
+# words of sdm_dec in the loop
+# ------------------------------------------------------------------------------
+
+DRIVER = Path(__file__).parent / "cases" / "cosim" / "drive_logic.sv"
+
+
+def test_wrapper_words_match_the_cycle_model(tmp_path):
+    """The wrapper's edge count and the model's DRDY cycles agree on a driven stream."""
+    cycles = 700
+    settings = cosim.Settings(count=32, wait=4, reset=8, hold=8, margin=0)
+    rstn = [0, 0, 0] + [1] * (cycles - 3)
+    bits = [int(value) for value in np.random.default_rng(5).random(cycles) < 0.375]
+    (tmp_path / "rstn.txt").write_text("\n".join(map(str, rstn)) + "\n")
+    (tmp_path / "bits.txt").write_text("\n".join(map(str, bits)) + "\n")
+    image = tmp_path / "drive.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "drive_logic", "-o", str(image), str(DRIVER), str(cosim.WRAPPER),
+                    *map(str, cosim.RTL)], check=True, capture_output=True)
+    subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True)
+
+    outputs = cosim.reference(rstn, bits, settings)
+    expected = cosim.reference_words(rstn, bits, outputs)
+    logged = cosim.logged_words((tmp_path / cosim.WORDS).read_text(), cycles)
+    assert len(expected) >= 3 and logged == expected
+    ready = cosim.first_ready(outputs)
+    assert expected[0][0] == ready + 4 * 64
+    window = bits[ready:ready + 4 * 64]
+    assert expected[0][1] == decimator.decimate(window, 64)[0]
+
+
+def test_logged_words_refuse_unknown_or_garbled_lines():
+    good = "300 -1048576 1 111100000000000000000000\n"
+    assert cosim.logged_words(good, 400) == [(300, -1048576)]
+    assert cosim.logged_words(good, 300) == []
+    for line in ("300 -1048576 x 111100000000000000000000", "300 -1048576 1 1111000000000000000x0000",
+                 "300 1048576 1 111100000000000000000000", "300 word 1 111100000000000000000000", "300"):
+        with pytest.raises(RunError):
+            cosim.logged_words(line + "\n", 400)
+
+
+def test_word_mismatches_count_wrong_missing_and_extra_words():
+    result = cosim.Result("c", cosim.Settings(32, 4, 8, 8, 0), 10, 8, 512, 0.375)
+    result.words_expected = [(10, 5), (74, 6)]
+    result.words = [(10, 5), (74, 6)]
+    assert result.word_mismatches() == 0
+    result.words = [(10, 5), (74, 7)]
+    assert result.word_mismatches() == 1
+    result.words = [(10, 5), (75, 6)]
+    assert result.word_mismatches() == 1
+    result.words = [(10, 5)]
+    assert result.word_mismatches() == 1
+    result.words = [(10, 5), (74, 6), (138, 1)]
+    assert result.word_mismatches() == 1
+
+
+def test_hand_over_is_judged_against_the_trimmed_density():
+    result = cosim.Result("c", cosim.Settings(32, 4, 8, 8, 0), 10, 8, 512, 0.375)
+    result.final_code = 61
+    assert result.trimmed() == pytest.approx(0.375 + 29 * 0.5e-3)
+    result.final_code = 3
+    assert result.trimmed() == pytest.approx(0.375 - 29 * 0.5e-3)
+    result.final_code = -1
+    assert result.trimmed() != result.trimmed()

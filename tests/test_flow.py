@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_flow.py    reports of the stock flow around sdm_cal
+# test_flow.py    reports of the stock flow around sdm_logic
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
@@ -40,6 +40,29 @@ def test_metrics_count():
         flow.metric_violations('{"detailedroute__route__drc_errors__iter:0": 3}')
     with pytest.raises(FlowError):
         flow.metric_violations('{"detailedroute__route__drc')
+
+
+# size
+
+def test_size_of_the_final_design():
+    count, area, utilisation = flow.size((CASES / "report.json").read_text())
+    assert count == 5310
+    assert area == pytest.approx(69945.1)
+    assert utilisation == pytest.approx(35.5434)
+
+
+@pytest.mark.parametrize("change", [
+    ('"finish__design__instance__count__stdcell": 5310', '"finish__design__instance__count__macros": 0'),
+    ('"finish__design__instance__count__stdcell": 5310', '"finish__design__instance__count__stdcell": 0'),
+    ('"finish__design__instance__area__stdcell": 69945.1', '"finish__design__instance__area__stdcell": -69945.1'),
+    ('"finish__design__instance__utilization__stdcell": 0.355434', '"finish__design__instance__utilization__stdcell": 35.5434'),
+    ('"finish__design__instance__utilization__stdcell": 0.355434', '"finish__design__instance__utilization__stdcell": "0.35"'),
+    ("}", ""),
+])
+def test_garbled_size_fails(change):
+    metrics = (CASES / "report.json").read_text().replace(*change)
+    with pytest.raises(FlowError):
+        flow.size(metrics)
 
 
 # slack

@@ -137,3 +137,87 @@ def test_every_build_keeps_the_threshold():
     for sizes in logicrun.BUILDS.values():
         assert sizes["MARGIN"] * 1000 / sizes["COUNT_CYCLES"] == pytest.approx(4000 / 16384)
     assert re.search(r"parameter int COUNT_CYCLES = 16384", (ROOT / "rtl" / "sdm_cal.sv").read_text())
+
+
+# ------------------------------------------------------------------------------
+# decimator bench and reset test
+# ------------------------------------------------------------------------------
+
+def test_decimator_summary():
+    text = "case R64_tone ...\nbench decimator: failures 2 cases_min 8 words 913\n"
+    assert logicrun.dec_summary(text) == {"failures": 2, "cases_min": 8, "words": 913}
+
+
+@pytest.mark.parametrize("text", ["", "bench decimator: failures 2 cases_min 8\n",
+                                  "bench decimator: failures 0 cases_min 8 words 9\n" * 2,
+                                  "bench decimator: failures x cases_min 8 words 9\n"])
+def test_missing_or_garbled_decimator_summary_fails(text):
+    with pytest.raises(LogicRunError):
+        logicrun.dec_summary(text)
+
+
+def dec_reset(tmp_path, *replacements):
+    text = (ROOT / "rtl" / "sdm_dec.sv").read_text()
+    for old, new in replacements:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "sdm_dec.sv"
+    path.write_text(text)
+    return logicrun.reset_test(tmp_path / "run", (path, logicrun.DEC_RESET_BENCH))
+
+
+@needs_icarus
+def test_decimator_reset_test_finds_nothing(tmp_path):
+    found = logicrun.reset_test(tmp_path, (logicrun.DEC_RTL, logicrun.DEC_RESET_BENCH))
+    assert found == {"checks": 5435, "reset_errors": 0, "unknown_outputs": 0}
+
+
+@needs_icarus
+def test_floating_drdy_counts_once_a_check(tmp_path):
+    found = dec_reset(tmp_path, ("output logic        DRDY\n);\n", "output logic        DRDY\n);\n\n    logic held;\n"),
+                      ("DRDY       <=", "held       <="), ("DRDY <=", "held <="),
+                      ("endmodule", "    assign DRDY = 1'bz;\n\nendmodule"))
+    assert found["unknown_outputs"] == found["checks"]
+    # the same checks while RSTN is low as in the reset test of sdm_cal
+    assert found["reset_errors"] == LOW_CHECKS
+
+
+@needs_icarus
+def test_decimator_without_asynchronous_reset_is_unknown_at_time_zero(tmp_path):
+    found = dec_reset(tmp_path, ("always_ff @(posedge CLKD or negedge rstn_sync)", "always_ff @(posedge CLKD)"))
+    # All 25 bits of unit 0 at time zero, and DOUT of units 1 and 2 as RSTN is
+    # asserted, since an edge has cleared DRDY by then. Each is a reset error,
+    # as is DOUT still held at the second assertion in every unit.
+    assert found == {"checks": 5435, "reset_errors": 3 + 3, "unknown_outputs": 25 + 2 * 24}
+
+
+@needs_icarus
+def test_dout_kept_in_reset_is_a_reset_error(tmp_path):
+    found = dec_reset(tmp_path, ("            DOUT       <= '0;\n            DRDY       <= 1'b0;\n",
+                                 "            DRDY       <= 1'b0;\n"))
+    assert found["reset_errors"] > 0
+
+
+def event_tally(actual, reference=((10, 5, 1), (20, 5, 0), (40, 0, 0))):
+    from jerkfree.decbench import tally
+    return tally(list(reference), list(actual), (0, 0), (0, 0))
+
+
+def test_tally_of_matching_events():
+    failures, counts, _ = event_tally([(10, 5, 1), (20, 5, 0), (40, 0, 0)])
+    assert failures == 0 and counts["words"] == 1
+
+
+@pytest.mark.parametrize("actual, counted", [
+    ([(10, 6, 1), (20, 6, 0), (40, 0, 0)], {"mismatched": 1}),
+    ([(40, 0, 0)], {"missing": 1}),
+    ([(20, 5, 1), (30, 5, 0), (40, 0, 0)], {"missing": 1, "extra": 1, "drdy_length": 1}),
+    ([(10, 5, 1), (30, 5, 0), (40, 0, 0)], {"drdy_length": 1}),
+    ([(10, 5, 1), (20, 5, 0), (30, 7, 0), (40, 0, 0)], {"unannounced": 1}),
+    ([(10, 5, 1), (20, 5, 0)], {"missed_clear": 1}),
+    ([(10, None, 1), (20, 5, 0), (40, 0, 0)], {"mismatched": 1, "unknown": 1}),
+])
+def test_tally_counts_each_fault(actual, counted):
+    failures, counts, notes = event_tally(actual)
+    assert {name: value for name, value in counts.items() if value and name != "words"} == counted
+    assert failures == sum(counted.values()) and len(notes) == failures

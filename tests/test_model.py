@@ -198,6 +198,91 @@ def test_noise_repeats_with_its_seed():
     assert [first.next_noise() for _ in range(100)] == [second.next_noise() for _ in range(100)]
 
 
+# ------------------------------------------------------------------------------
+# flicker over a whole record
+# ------------------------------------------------------------------------------
+
+WHOLE = 4 * model.NOISE_BLOCK
+FLICKER_SEEDS = range(1, 17)
+
+
+def whole_flicker(seed, inband_uv=5.0):
+    """Noise of a run of WHOLE steps, flicker only, as run() would add it."""
+    modulator = Modulator(ideal_parameters() | {"noise_flicker_uvrms": inband_uv}, seed=seed)
+    modulator.fit_noise(WHOLE)
+    return np.array([modulator.next_noise() for _ in range(WHOLE)])
+
+
+@pytest.fixture(scope="module")
+def flicker_power():
+    """One-sided power a bin, mean of FLICKER_SEEDS records, against K/f of the parameter.
+
+    The sequence repeats over the record, so no window is needed.
+    """
+    power = np.zeros(WHOLE // 2 + 1)
+    for seed in FLICKER_SEEDS:
+        power += 2 * np.abs(np.fft.rfft(whole_flicker(seed))) ** 2 / WHOLE ** 2
+    power /= len(FLICKER_SEEDS)
+    frequency = np.fft.rfftfreq(WHOLE, 1 / model.SAMPLE_RATE)
+    density = 25e-12 / math.log(model.BAND_HZ / model.FLICKER_HZ)
+    expected = np.zeros_like(power)
+    expected[1:] = density * frequency[1] / frequency[1:]
+    return frequency, power, expected
+
+
+def test_flicker_reaches_the_lowest_bins(flicker_power):
+    # 128 bins of unit mean each, so the mean scatters by about 9 %. Blocks of
+    # NOISE_BLOCK samples leave bins 1 to 3 of this record nearly empty.
+    frequency, power, expected = flicker_power
+    assert frequency[1] == pytest.approx(model.SAMPLE_RATE / WHOLE)
+    assert np.mean(power[1:9] / expected[1:9]) == pytest.approx(1.0, abs=0.3)
+    assert np.all(power[1:4] / expected[1:4] > 0.2)
+
+
+def test_flicker_falls_as_one_over_f(flicker_power):
+    # slope of the log power over the lowest 64 bins, about 0.05 of scatter
+    frequency, power, _ = flicker_power
+    slope = np.polyfit(np.log(frequency[1:65]), np.log(power[1:65]), 1)[0]
+    assert slope == pytest.approx(-1.0, abs=0.15)
+
+
+def test_flicker_in_band_matches_its_parameter(flicker_power):
+    # the bins from 1 Hz to the band edge, which start at 1.95 Hz here, hold
+    # 2.7 % less rms than the integral from 1 Hz
+    frequency, power, _ = flicker_power
+    band = (frequency >= model.FLICKER_HZ) & (frequency <= model.BAND_HZ)
+    assert math.sqrt(power[band].sum()) * 1e6 == pytest.approx(5.0, rel=0.08)
+
+
+def test_long_run_makes_one_block():
+    modulator = Modulator(ideal_parameters() | {"noise_flicker_uvrms": 5.0})
+    modulator.run(np.zeros(model.NOISE_BLOCK + 1000))
+    assert modulator.noise_left.size == model.NOISE_BLOCK + 1000
+    modulator.step(0.0)
+    assert modulator.noise_left.size == model.NOISE_BLOCK
+
+
+def test_short_run_draws_the_same_blocks():
+    # the blocks of NOISE_BLOCK samples as drawn before whole-record flicker
+    parameters = ideal_parameters() | {"noise_white_uvrms": 10.0, "noise_flicker_uvrms": 5.0}
+    rng = np.random.default_rng(7)
+    expected = []
+    for _ in range(2):
+        white = rng.standard_normal(model.NOISE_BLOCK) * 10.0 * 1e-6 * math.sqrt(model.OSR)
+        expected.extend((white + model.flicker_noise(rng, model.NOISE_BLOCK, 5.0 * 1e-6)).tolist())
+    modulator = Modulator(parameters, seed=7)
+    modulator.fit_noise(model.NOISE_BLOCK)
+    assert [modulator.next_noise() for _ in range(model.NOISE_BLOCK + 100)] == expected[:model.NOISE_BLOCK + 100]
+
+
+def test_short_run_matches_its_steps():
+    parameters = ideal_parameters() | {"noise_white_uvrms": 10.0, "noise_flicker_uvrms": 5.0}
+    inputs = model.sine(0.25, 67, 8192, LEAD)
+    bits, _, _ = Modulator(parameters, seed=3).run(inputs)
+    stepped = Modulator(parameters, seed=3)
+    assert bits.tolist() == [stepped.step(value) for value in inputs.tolist()]
+
+
 def test_noise_lowers_the_sndr_by_its_power():
     quiet = model.sndr_db(model.bits_to_volts(run_tone(ideal_parameters())[1][LEAD:], 0.5), 67)
     parameters = ideal_parameters() | {"noise_white_uvrms": 20.0}

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jerkfree import calibration, model, modelrun
+from jerkfree import calibration, decimator, model, modelrun, wholerun
 from jerkfree.calibration import search, trim_mv
 from jerkfree.modelrun import BenchError
 
@@ -558,3 +558,59 @@ def test_normal_peaks_take_the_largest_record_widened():
 def test_missing_normal_peaks_fail(records):
     with pytest.raises(modelrun.BenchError):
         modelrun.normal_peaks(records)
+
+
+# ------------------------------------------------------------------------------
+# whole run of the agree bench, shared with mod_dc and supply
+# ------------------------------------------------------------------------------
+
+def fake_simulation(cycles, level=1.2):
+    grid = np.arange(4 * cycles + 2) * wholerun.GRID
+    odd = np.floor(grid / wholerun.PERIOD) % 2 == 1
+    return {"time": grid, "v(d)": np.where(odd, level, 0.0), "v(qsup)": 1 + 100e-6 * grid / 1e-6}
+
+
+def agree_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuit" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+    return netlist
+
+
+def test_whole_run_is_left_for_the_benches_that_share_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelrun.wholerun, "simulate",
+                        lambda body, cycles, *rest: (fake_simulation(cycles), 12.0, 1))
+    bits, seconds, stops = modelrun.whole_bits(tmp_path, "h.spice", agree_netlist(tmp_path), 1.2, 40)
+    assert list(bits) == [cycle % 2 == 1 for cycle in range(40)] and seconds == 12.0 and stops == 1
+    record = wholerun.await_result(tmp_path, poll=0)
+    assert record["deck"] == "mod_dc.sp" and record["cycles"] == 40 and record["bits"][:3] == [0, 1, 0]
+    assert record["parameters"]["uin"] == pytest.approx(modelrun.AGREE_INPUT)
+    charge = np.array(record["charges"]["v(qsup)"])
+    edges = np.arange(41) * wholerun.PERIOD
+    assert wholerun.mean_current(edges, charge, 1e-6, 8, 16) == pytest.approx(100e-6)
+
+
+def test_failed_whole_run_leaves_its_error_for_the_benches_that_wait(tmp_path, monkeypatch):
+    def stop(*arguments):
+        raise wholerun.RunError("stopped 13 times")
+    monkeypatch.setattr(modelrun.wholerun, "simulate", stop)
+    with pytest.raises(wholerun.RunError):
+        modelrun.whole_bits(tmp_path, "h.spice", agree_netlist(tmp_path), 1.2, 40)
+    with pytest.raises(wholerun.RunError, match="stopped 13 times"):
+        wholerun.await_result(tmp_path, poll=0)
+
+
+@pytest.mark.parametrize("change, expected", [(None, 0), ("word", 1), ("missing", 1), ("extra", 1)])
+def test_words_of_the_transistor_bits_are_held_to_the_reference(tmp_path, monkeypatch, change, expected):
+    bits = [int(bit) for bit in np.random.default_rng(3).random(512) < 0.625]
+    words = decimator.decimate(bits, 64)
+    assert len(words) == 5
+    given = list(words)
+    if change == "word":
+        given[2] += 1
+    elif change == "missing":
+        given = given[:-1]
+    elif change == "extra":
+        given = given + [0]
+    monkeypatch.setattr(modelrun.decimator, "icarus_words", lambda bits, code, folder: given)
+    got, reference, mismatches = modelrun.decimated(np.array(bits, dtype=bool), tmp_path)
+    assert reference == words and mismatches == expected

@@ -279,3 +279,123 @@ def test_known_cells_take_the_helpers_of_an_extracted_cell(tmp_path):
     known = wholerun.known_cells(".subckt INT1_SC A B\nC1 A B 1p\n.ends\n", tmp_path)
     assert known == {"int1_sc", "int1_sc_inv"}
     assert wholerun.known_cells(".subckt other A\n.ends\n", tmp_path) == {"other"}
+
+
+# one whole-circuit run shared between benches of a corner
+
+class ChargedSpice(FakeSpice):
+    """FakeSpice with a charge probe that integrates 200 uA on 1 uF."""
+
+    def __call__(self, command, cwd, capture_output, text):
+        done = super().__call__(command, cwd, capture_output, text)
+        vectors = wholerun.read_raw(cwd / "run.raw")
+        names = ["time", "v(d)", "v(xdut.x1p)", "v(xdut.x1n)", "v(qsup)"]
+        charge = 1 + 200e-6 * vectors["time"] / 1e-6
+        raw(cwd / "run.raw", names, np.column_stack([vectors[name] for name in names[:-1]] + [charge]).tolist())
+        return done
+
+
+def deck_and_netlist(tmp_path, uin=0.125):
+    deck = tmp_path / "benches" / "mod_dc.sp"
+    deck.parent.mkdir(exist_ok=True)
+    deck.write_text(f"* mod_dc.sp\n.param uin = {uin}\n.param tclk = 0\nV1 a 0 pwl(0 0 1u 1)\n.tran 1n 1u\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return deck, netlist
+
+
+def corner_run(tmp_path, monkeypatch, bench, arguments, vdd="1.2"):
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    return folder, wholerun.main(arguments)
+
+
+def test_shared_run_gives_bits_and_supply_to_another_bench(tmp_path, monkeypatch, capsys):
+    deck, _ = deck_and_netlist(tmp_path)
+    monkeypatch.setattr(wholerun.subprocess, "run", ChargedSpice(tmp_path, []))
+    folder, code = corner_run(tmp_path, monkeypatch, "mod_dc", [str(deck), "--cycles", "40",
+                                                               "--density", "density_err_pct:0.25:8:32"])
+    assert code == 0 and (folder / wholerun.RESULT).is_file()
+    first = capsys.readouterr().out
+    assert "density = 0.500000" in first and "density_err_pct = 25.000000" in first
+
+    monkeypatch.setattr(wholerun.subprocess, "run", None)
+    _, code = corner_run(tmp_path, monkeypatch, "supply", [str(deck), "--cycles", "24", "--reuse", "mod_dc",
+                                                           "--supply", "qsup:1e-6:idd_ua:4:16",
+                                                           "--density", "density_err_pct:0.75:8:16"])
+    second = capsys.readouterr().out
+    assert code == 0 and "note: bits and charge from the mod_dc.sp run" in second
+    assert "idd_ua = 200.0000" in second
+    assert "density_err_pct = 25.000000" in second
+
+
+def test_without_a_shared_run_the_bench_runs_its_own(tmp_path, monkeypatch, capsys):
+    deck, _ = deck_and_netlist(tmp_path)
+    fake = ChargedSpice(tmp_path, [])
+    monkeypatch.setattr(wholerun.subprocess, "run", fake)
+    _, code = corner_run(tmp_path, monkeypatch, "supply", [str(deck), "--cycles", "24", "--reuse", "mod_dc",
+                                                           "--supply", "qsup:1e-6:idd_ua:4:16"])
+    assert code == 0 and len(fake.decks) == 1
+    assert "idd_ua = 200.0000" in capsys.readouterr().out
+
+
+def test_shared_run_at_another_input_or_supply_or_too_short_fails(tmp_path, monkeypatch, capsys):
+    deck, _ = deck_and_netlist(tmp_path)
+    monkeypatch.setattr(wholerun.subprocess, "run", ChargedSpice(tmp_path, []))
+    corner_run(tmp_path, monkeypatch, "mod_dc", [str(deck), "--cycles", "40"])
+    (tmp_path / "other").mkdir()
+    other, _ = deck_and_netlist(tmp_path / "other", uin=-0.125)
+    for arguments, vdd, words in (([str(other), "--cycles", "24"], "1.2", "uin"),
+                                  ([str(deck), "--cycles", "24"], "1.08", "V"),
+                                  ([str(deck), "--cycles", "48"], "1.2", "cycles")):
+        _, code = corner_run(tmp_path, monkeypatch, "supply", arguments + ["--reuse", "mod_dc"], vdd)
+        assert code == 1 and words in capsys.readouterr().err
+
+
+def test_failed_shared_run_fails_the_bench_that_waits(tmp_path, monkeypatch, capsys):
+    deck, _ = deck_and_netlist(tmp_path)
+    folder = tmp_path / "spec" / "mod_dc" / "tt"
+    folder.mkdir(parents=True)
+    wholerun.write_result(folder, {"error": "stopped 13 times"})
+    _, code = corner_run(tmp_path, monkeypatch, "supply", [str(deck), "--cycles", "24", "--reuse", "mod_dc"])
+    assert code == 1 and "stopped 13 times" in capsys.readouterr().err
+
+
+def test_garbled_or_incomplete_shared_result_fails(tmp_path):
+    (tmp_path / wholerun.RESULT).write_text("{'bits': [")
+    with pytest.raises(RunError, match="unreadable"):
+        wholerun.await_result(tmp_path, poll=0)
+    wholerun.write_result(tmp_path, {"deck": "mod_dc.sp", "vdd": 1.2, "parameters": {}, "cycles": 3,
+                                     "bits": [0, 1, 2], "charges": {}, "seconds": 1.0, "stops": 0})
+    with pytest.raises(RunError, match="not 0 or 1"):
+        wholerun.await_result(tmp_path, poll=0)
+    wholerun.write_result(tmp_path, {"deck": "mod_dc.sp", "vdd": 1.2, "cycles": 2, "bits": [0, 1]})
+    with pytest.raises(RunError, match="no parameters, charges"):
+        wholerun.await_result(tmp_path, poll=0)
+
+
+def test_wait_ends_when_the_result_lands(tmp_path, monkeypatch):
+    record = {"deck": "mod_dc.sp", "vdd": 1.2, "parameters": {"uin": 0.125}, "cycles": 2, "bits": [1, 0],
+              "charges": {}, "seconds": 4.0, "stops": 0}
+    naps = []
+
+    def nap(seconds):
+        naps.append(seconds)
+        if len(naps) == 3:
+            wholerun.write_result(tmp_path, record)
+    monkeypatch.setattr(wholerun.time, "sleep", nap)
+    assert wholerun.await_result(tmp_path, poll=7) == record and naps == [7, 7, 7]
+
+
+def test_sibling_is_the_same_corner_of_another_bench(tmp_path):
+    (tmp_path / "spec" / "agree" / "ff_hot").mkdir(parents=True)
+    assert wholerun.sibling(tmp_path / "spec" / "agree" / "ff_hot", "mod_dc") is None
+    (tmp_path / "spec" / "mod_dc" / "tt").mkdir(parents=True)
+    assert wholerun.sibling(tmp_path / "spec" / "agree" / "ff_hot", "mod_dc") is None
+    (tmp_path / "spec" / "mod_dc" / "ff_hot").mkdir()
+    assert wholerun.sibling(tmp_path / "spec" / "agree" / "ff_hot", "mod_dc") == \
+        (tmp_path / "spec" / "mod_dc" / "ff_hot").resolve()
