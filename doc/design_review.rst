@@ -563,3 +563,56 @@ separate review was held. The points raised and their handling are below.
      - None. The offsets stay far inside the trim span.
      - Bench ``cal`` (rows ``offset_span``, ``offset_sigma`` and
        ``residual_offset``) at every corner.
+
+8 Review of the plan for the decimator
+======================================
+
+The plan for the sinc3 decimator, the logic on the transistor bitstream and
+the CI time was read against the specification with small calculations and no
+circuit runs. W2 and W3 of the same reading concern the conditions of use and
+are in section 5. The other findings and their handling are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 24 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - W1
+     - serious
+     - With D mapped to ±1 the sinc3 sum runs from −R³ to +R³, so
+       3·log2(R) + 1 bits wrap at plus full scale, and +0.5 V maps to
+       +2^23, which a 24-bit word cannot hold: an input held above full
+       scale would read as negative full scale.
+     - Registers of 48 bits (3·log2(R) + 2 or more at every rate) and DOUT
+       saturating at +2^23 − 1.
+     - Tests of the reference with all ones and all zeros at every rate;
+       bench ``logic`` (rows ``dec_bench`` and ``dec_cases``) with both
+       streams at every rate; the planted fault ``dec_narrow`` (registers
+       of 37 bits) must fail ``dec_bench``.
+   * - W4
+     - serious
+     - The model made its flicker in blocks of 131,072 samples with nothing
+       below 3.9 Hz, and one word at R = 51,200 spans 153,600 samples, so
+       the words' noise at 10 S/s read 0.70 µV.
+     - Flicker over the whole record, down to 1/(record length), with the
+       record length and lowest frequency beside each figure. Records of
+       one block are unchanged to the last bit.
+     - Tests of the flicker's spectrum and level over long records;
+       ``make rates`` on the model bench's ff_hot folder gives the
+       datasheet's noise table (3.04 µV at 10 S/s).
+   * - W5
+     - moderate
+     - Four whole-circuit runs alone do not bring CI to 30 minutes, since
+       the hand-over run is the critical path.
+     - One whole-circuit run a corner, made by the agree bench and judged
+       by mod_dc and supply as well. signoff starts the benches in the
+       order of the locked rows, so the hand-over run cannot be moved
+       first; signoff gets four slots beyond the cores for the benches
+       that wait. The cal bench's trim deck was already the shortest that
+       gives the offset, the step and all twelve weights.
+     - Clean-clone CI with each run's share in the design notes, section 3;
+       cpu_budget stays pending with its best figure.

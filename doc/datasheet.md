@@ -4,7 +4,7 @@
 
 jerkfree_sigmadelta is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator for IHP SG13G2. It samples at 512 kHz with an oversampling ratio of 128 and reads a bridge sensor through the chip's instrumentation amplifier. The loop is the low-distortion feed-forward form with delaying integrators of gain a1 = a2 = 1/4, so the quantizer input is y = u + 8·x1 + 16·x2, the noise transfer function is (1 − z⁻¹)² and the signal transfer function is 1. The small integrator gains keep x1 near 0.11 V and x2 below about 0.2 V a side from −6 to −0.5 dBFS, which both folded cascodes carry with their gain at 1.08 V. The ones-density of the bitstream D is 0.5 + u/(1 V).
 
-At start-up the integrators are reset (RSTI), the sampling inputs are shorted to VCM (CAL), and the calibration logic searches the 6-bit trim code that cancels the front-end offset. After CAL is released the bitstream is handed over. The calibration logic sdm_cal runs this sequence from the logic clock CLKD, and goes through the PDK's stock OpenROAD flow.
+At start-up the integrators are reset (RSTI), the sampling inputs are shorted to VCM (CAL), and the calibration logic searches the 6-bit trim code that cancels the front-end offset. After CAL is released the bitstream is handed over. The calibration logic sdm_cal runs this sequence from the logic clock CLKD. The sinc3 decimator sdm_dec turns the bitstream into 24-bit words at one of eight output rates from 8 kS/s to 10 S/s. Both form the digital block sdm_logic, which goes through the PDK's stock OpenROAD flow.
 
 ## 2 Pins
 
@@ -33,6 +33,18 @@ The calibration logic sdm_cal has the ports below. Every output is defined while
 | RSTI | output | 1 while RSTN is low and for 256 cycles after the synchroniser releases |
 | TSIGN, TMAG[5:0] | output | trim code as in section 4.2, code 32 while in reset |
 | READY | output | 1 from 64 cycles after CAL falls until the next reset |
+
+The decimator sdm_dec has the ports below. In the digital block sdm_logic it shares CLKD, RSTN and D with sdm_cal, and READY comes from sdm_cal.
+
+| port | direction | description |
+|---|---|---|
+| CLKD | input | clock, rising early in phase 1 |
+| RSTN | input | active low, asserted asynchronously, released after two CLKD edges |
+| D | input | bitstream, 1 for +1 and 0 for −1, sampled on the rising edge of CLKD |
+| READY | input | from sdm_cal, the filter runs while it is 1 |
+| RATE[2:0] | input | decimation R as in section 4.4, a static setting synchronous to CLKD |
+| DOUT[23:0] | output | two's-complement word, held between words, 0 in reset |
+| DRDY | output | 1 for one CLKD cycle with each new word |
 
 ## 3 Operating conditions
 
@@ -82,6 +94,25 @@ RSTN comes from the chip's power-on reset once VDD and the bias have settled. It
 | ready | from 98,818 | 0 | 0 | final | 1 |
 
 A calibration takes 98,818 cycles (193.0 ms at 512 kHz).
+
+### 4.4 Decimator
+
+sdm_dec is a third-order cascaded integrator-comb filter on D mapped to ±1. The integrators run at CLKD and the combs once every R samples, with every register 48 bits wide in wrap-around arithmetic. For a power-of-two R the sum S of a word lies between −R³ and +R³, which needs 3·log2(R) + 2 bits, so 48 bits hold every rate. The word is S shifted to 24 bits (left at R = 64 and 128, right with the sign kept above), so ±0.5 V at the input maps to ±2^23. DOUT saturates at +2^23 − 1, because an input held at plus full scale would otherwise read as negative full scale. At R = 51,200 the shift is 24 bits and the gain R³/2^47 = 0.954, so full scale reads ±8,000,000. The rates are given in the table below. The droop at the band edge fs/(2R) is 11.77 dB at every rate, and the −3 dB frequency is 0.26 times the output rate.
+
+| RATE | R | output rate | band fs/(2R) | −3 dB frequency | shift of S | full scale |
+|---|---|---|---|---|---|---|
+| 0 | 64 | 8 kS/s | 4 kHz | 2092 Hz | left 5 | ±2^23 |
+| 1 | 128 | 4 kS/s | 2 kHz | 1046 Hz | left 2 | ±2^23 |
+| 2 | 256 | 2 kS/s | 1 kHz | 523 Hz | right 1 | ±2^23 |
+| 3 | 512 | 1 kS/s | 500 Hz | 261.5 Hz | right 4 | ±2^23 |
+| 4 | 1024 | 500 S/s | 250 Hz | 130.8 Hz | right 7 | ±2^23 |
+| 5 | 2048 | 250 S/s | 125 Hz | 65.4 Hz | right 10 | ±2^23 |
+| 6 | 4096 | 125 S/s | 62.5 Hz | 32.7 Hz | right 13 | ±2^23 |
+| 7 | 51,200 | 10 S/s | 5 Hz | 2.6 Hz | right 24 | ±8,000,000 |
+
+At 10 S/s the notches of the sinc3 fall on every multiple of 10 Hz, so 50 and 60 Hz mains are rejected together. The signal band of the modulator is 2 kHz, so the rates above 4 kS/s pass noise that the loop has not shaped away, and a sensor is read at the lowest rate that its bandwidth allows.
+
+While RSTN or READY is low the filter, its counter and DOUT are cleared. The first rising edge with READY high takes the first sample, and DOUT and DRDY change on the edge that takes the last sample of each block of R. The first three words after READY rises, after a reset or after a change of RATE are withheld, since a sinc3 needs three output periods to settle, so the first DRDY comes 4R samples after the first sample and every word with DRDY is valid. A change of RATE clears the filter on the edge that sees it, and that edge takes no sample. A released RSTN spends two edges in the synchroniser.
 
 ## 5 Blocks
 

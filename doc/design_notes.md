@@ -180,3 +180,15 @@ The model now takes each integrator's gain against output swing and its swing li
 4. **Input sampling error.** The sampling shortfall at ff_hot is at most 4.55 ppm of the input and nearly proportional to it, so it leaves no visible mark on SNDR. The settle deck prints the size of each level's error without its sign or the DAC level before it, so the model applies the worst of the two as a shortfall.
 5. **x1 common mode in the loop.** In both transistor runs at ss_cold the x1 output common mode sat 131 mV above VCM just after RSTI was released, settled to about 36 mV above VCM by cycle 50 and stayed there (285 mV above VCM during the overload), while the ota1 bench gives 16.9 mV at ss_cold with CMC at its settled level. The cause was not traced. It costs x1 about 36 mV of swing on one side in steady state, and the highest x1 side in the −6 dBFS run (192.8 mV, cycle 8) falls in the first cycle after the reset.
 6. **SNDR margin and the stretch row.** The review of the signed-off modulator (design review, section 5, finding V6) found that the ideal loop alone gives 83.1 to 86.5 dB at −6 dBFS over 12 tones and 4 seeds (82.9 to 84.3 dB on the model's 523 Hz record), and that a perfect circuit with the estimated noise reaches 81.2 dB at 8.7 µV and 80.4 dB at 11.2 µV on that record. The sndr row is therefore in effect a test of the noise estimate, and any change that adds noise fails it. With the conditions of use in the model the lowest record at ff_hot is 80.14 dB in the clean-clone CI run on commit 042a843, against 80.45 dB without them on commit e4e5d68. The 84 dB stretch would need about 4.9 µV of noise at the median tone, below kT/C of a 2.5 pF Cs1, so sndr_stretch stays printed as missed.
+
+## 11 Decimator and the digital block
+
+sdm_dec joins sdm_cal in the digital block sdm_logic (datasheet, section 4.4). Unless a run is named, the figures below come from runs of the logic bench, the flow and the model outside CI.
+
+1. **Saturation compare.** The first cut compared the signed, scaled sum with a cast of an unsigned constant, which made the compare unsigned, so every negative word would have saturated to +2^23 − 1. It was found by reading before any run. The limit is now a signed 48-bit constant, and the bench's all-zeros streams give −2^23 at every power-of-two rate.
+2. **Icarus and the word select.** Icarus warned on a constant part-select of a variable read back in the same always_comb that assigns it. The 24-bit word is now taken by a separate assign. In the stream bench `$isunknown` on a concatenation called an all-zeros value unknown, so the bench tests for x and z with a reduction XOR.
+3. **Bench length at 10 S/s.** The first bench stopped with no word to compare at R = 51,200, because a change of RATE costs one edge and a reset two synchroniser edges, so a stream of exactly 4R samples gave three words. A stream after a change of RATE gets one more edge and after a reset two. The bench runs eight cases at each rate and takes about 2 minutes of one core (`python3 -m jerkfree.logicrun`, 866 words compared).
+4. **Planted fault.** With every register 37 bits wide (tests/faults/dec_narrow.patch, one bit short of the 38 that R = 4096 needs) the bench counts 10 failures: all ones at R = 4096 sums to +2^36, which 37 bits read as −2^36, and six of the eight cases at R = 51,200 wrap.
+5. **Flow of the digital block.** Yosys merges the reset synchronisers of sdm_cal and sdm_dec into one pair of flip-flops, because both take RSTN and CLKD, so timing paths run from decimator.sync[0] to calibration.sync[1]. Both blocks leave reset on the same edge either way. The block routes with no violation on the settings of sdm_cal alone (35 % utilisation, density 0.6), and the flow takes about 10 minutes on two threads, 7 of them in detailed routing, against 3 minutes for sdm_cal alone. The flow bench's time-out is 30 minutes.
+6. **Flicker in blocks.** The model made its flicker in independent blocks of 131,072 samples, so nothing existed below 3.9 Hz, and a word at R = 51,200 spans more than a block. The shorted-input noise of the words at 10 S/s read 0.70 µV. The model now makes the flicker of a run longer than one block over the whole run, down to 1/(run length), and the same record reads 3.04 µV against 2.58 µV at 125 S/s, so below 125 S/s the flicker sets the noise. Runs of one block or less draw the same noise to the last bit, and no figure of the model bench moved.
+7. **SNR of the words.** The first estimate of the words' SNR took the noise from the mean of the windowed bins clear of DC, the tone and its harmonics, as the model's SNDR does. At 128 words those bins lie low in the band, where the sinc3 passes more noise than at its edge, so the estimate read the noise about 2.3 dB low and gave up to 6.7 dB more SNR than the shorted-input noise implies (101.5 against 94.8 dB at 10 S/s). The SNR now comes from a least-squares fit of the coherent tone and its second and third harmonics, with everything else but DC counted as noise.
