@@ -82,6 +82,8 @@ MODEL_FIGURES = {
     "model.recovery_cycles":  "model",
     "cal.residual_mv":        "model",
     "agree.density_diff_pct": "model and transistors",
+    "agree.dec_mismatches":   "RTL in Icarus on the transistor bits",
+    "agree.dec_words":        "RTL in Icarus on the transistor bits",
 }
 LOGIC_BENCHES = {
     "logic": "RTL in Icarus",

@@ -89,6 +89,8 @@ def test_source_column_follows_the_figure_bench():
     assert peaks[2].endswith("| model, blocks with ota1 extracted |") and peaks[3].endswith("| ota1 extracted |")
     recovery = tables.with_sources(rows, ["model.recovery_cycles", "model.x2_peak_mv"], {"model": ["ota1"]})
     assert recovery[2].endswith("| model, blocks with ota1 extracted |")
+    words = tables.with_sources(rows, ["agree.dec_mismatches", "agree.density_diff_pct"], {"agree": ["ota1"]})
+    assert words[2].endswith("| RTL in Icarus on the transistor bits, blocks with ota1 extracted |")
     logic = tables.with_sources(rows, ["logic.failures", "flow.setup_slack_ns"], {"logic": [], "flow": []})
     assert logic[2].endswith("| RTL in Icarus |") and logic[3].endswith("| RTL through the OpenROAD flow |")
 
