@@ -95,6 +95,21 @@ With the model built, every CI run holds eight whole-circuit runs (mod_dc and ag
 
 After the block benches moved to the loop's conditions, the clean-clone CI run on commit 04e79fe took 67.5 minutes. signoff started the model, agree, noise and settle benches before mod_dc and the hand-over run, so the hand-over run (616 cycles at 3.21 s a cycle, four stops) began about 15 minutes in and set the end of the run together with the swing benches (4.5 to 9 minutes a corner) and the 60 cal samples. The whole-circuit benches have time-outs of 65 (mod_dc), 70 (handover) and 75 minutes (agree), about twice their measured times.
 
+signoff starts the benches in the order of the locked rows (model, agree, noise, settle, the OTA and bias benches, mod_dc, handover, supply, the cal samples, then the project's rows), so the hand-over run cannot be moved first by the order of the configuration. The whole circuit now runs once a corner: the agree bench simulates mod_dc.sp first and writes its bits and charge probe to its run folder, and the mod_dc and supply benches of the same corner wait for that record and judge it (jerkfree/wholerun.py, `--reuse agree`). A bench run alone by `signoff sim` finds no such folder and simulates the deck itself. The waiting benches hold signoff slots without using a core, so `make test` gives signoff four slots beyond the cores (`-j`). The mod_dc deck carries the supply's charge probe, and the supply row reads it over the same cycles 16 to 79 of the same +1/4 full-scale input that the supply deck used. The agree run at tt was chosen over the hand-over run for it because it ends earlier and runs at the supply deck's own input.
+
+In the clean-clone CI run on commit 0a5a552, on a quiet machine, the whole run took 72.9 minutes: about 4 minutes of set-up, extraction, pytest and the drawn cells' configuration, 65.4 minutes for the rows of modulator.toml and 3.5 minutes for its four planted faults. Within the rows, in minutes from their start:
+
+| run | start | end | note |
+|---|---|---|---|
+| agree at three corners | 0 | 45.6 to 54.1 | whole run of 528 cycles at 3.89 to 4.60 s a cycle first, then the block decks and the model |
+| model at three corners | 0 | 25.5 to 28.7 | the swing1 deck takes about a third |
+| mod_dc at three corners, supply | 2.6 and 8.0 | 34.4 to 40.9 | waiting for the agree run of their corner |
+| handover | 7.1 | 49.1 | 616 cycles at 4.09 s a cycle |
+| 60 cal samples | 8.6 | 54.5 | about 2.5 minutes each |
+| logic, flow and the remaining block benches | 51.1 | 65.3 | started after the cal samples; swing1 (9 to 11 minutes) and the flow (12 minutes) end last |
+
+The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. cpu_budget stays in signoff/pending with this run's figure.
+
 ## 4 Drawn core
 
 ota1 and int1_sc are drawn by one Magic script (layout/int1.tcl) from the kit's generators. Every row of devices has a channel of metal3 tracks above it for the gates and one below it for sources, drains and bulk ties. Metal2 stubs drop from each terminal to its net's track, and metal4 spines on the left join the tracks of one net. The capacitors reach their tracks through metal5 tabs. Cs1 is four and Ci1 sixteen units of 0.625 pF a side in an 8 × 5 core, Cs1 in the middle row and Ci1 in a P/N checkerboard above and below it, so that each of the four groups has its centroid at the array's centre, inside a ring of dummy units. The tracks, spines and tabs of every P net mirror those of its N net (section 9, item 8). The input pair is split into quarters (A B B A over B A A B).
@@ -145,11 +160,11 @@ The settle bench was run again once at the six crossings after its sampling swee
 
 ## 8 Flow and run with the logic in the loop
 
-1. The stock flow writes a capacitance file into make's own folder at its final report, so `python3 -m jerkfree.flow` starts make from its work folder with the flow's Makefile named, and never writes into $FLOW_HOME. The flow takes about 3 minutes on two threads for 330 cells. The detailed router kept one Metal3 spacing violation between the CLKD pin and the VDD ring from iteration 3 to iteration 18 and cleared it in iteration 19. Slack is timed again on the final database one corner at a time, with OpenRCX wire R and C scaled by 1.11 at slow and 0.89 at fast, because the PDK's extraction rules hold one nominal corner.
-2. The Icarus shim of d_cosim counts VVP time in the design's own unit, and sdm_cal has no timescale, so the shim never advanced. A wrapper (benches/sdm_cal_cosim.sv) sets 1 ns.
+1. The stock flow writes a capacitance file into make's own folder at its final report, so `python3 -m jerkfree.flow` starts make from its work folder with the flow's Makefile named, and never writes into $FLOW_HOME. The flow took about 3 minutes on two threads for sdm_cal alone (330 cells) and takes about 12 minutes for the digital block sdm_logic (5,310 cells, flow bench of the clean-clone CI run on commit 0a5a552). The detailed router kept one Metal3 spacing violation between the CLKD pin and the VDD ring from iteration 3 to iteration 18 and cleared it in iteration 19. Slack is timed again on the final database one corner at a time, with OpenRCX wire R and C scaled by 1.11 at slow and 0.89 at fast, because the PDK's extraction rules hold one nominal corner.
+2. The Icarus shim of d_cosim counts VVP time in the design's own unit, and sdm_cal has no timescale, so the shim never advanced. A wrapper (now benches/sdm_logic_cosim.sv, around the whole digital block) sets 1 ns.
 3. The operating point failed on the bridge node of D, because the comparator inputs are balanced at the operating point and D lands on either rail from one solve to the next. D and DB are held by .ic for the operating point only.
 4. XSPICE cuts trtol to 1 once an A device is present, which costs 1.6 times the CPU time of trtol 7 (4.99 against 3.15 s a cycle over 22 cycles). With trtol 7 every run stopped with 'timestep too small' about 29 ns after CLK rose, at the CLKD edge: after 194 cycles with one bridge threshold, 69 with 100 ns bridge delays, 151 with a 10 ns largest step, and 194 again with two thresholds. With trtol 1 both whole runs finished, so `make cosim` keeps it. With 100 ns bridge delays the shim reported six time reversals, and with 10 ps delays none.
-5. With a count of 32 cycles an idle pattern gives exactly half ones, which keeps the bit, so the shortened search in `make cosim` climbs to code 61 and the density after hand-over reads 0.3984 against 0.375 (0.3895 with the trim of code 61). The record in doc/cosim.md states this miss. The real search is judged by the logic and cal benches.
+5. With a count of 32 cycles an idle pattern gives exactly half ones, which keeps the bit, so the shortened search in `make cosim` climbs to code 61 and the density after hand-over reads 0.3984 against 0.375 (0.3895 with the trim of code 61). The record in doc/cosim.md now judges the density after hand-over against the input plus the trim of the code that the logic chose. The real search is judged by the logic and cal benches.
 
 ## 9 Conditions of use
 
@@ -192,3 +207,5 @@ sdm_dec joins sdm_cal in the digital block sdm_logic (datasheet, section 4.4). U
 5. **Flow of the digital block.** Yosys merges the reset synchronisers of sdm_cal and sdm_dec into one pair of flip-flops, because both take RSTN and CLKD, so timing paths run from decimator.sync[0] to calibration.sync[1]. Both blocks leave reset on the same edge either way. The block routes with no violation on the settings of sdm_cal alone (35 % utilisation, density 0.6), and the flow takes about 10 minutes on two threads, 7 of them in detailed routing, against 3 minutes for sdm_cal alone. The flow bench's time-out is 30 minutes.
 6. **Flicker in blocks.** The model made its flicker in independent blocks of 131,072 samples, so nothing existed below 3.9 Hz, and a word at R = 51,200 spans more than a block. The shorted-input noise of the words at 10 S/s read 0.70 µV. The model now makes the flicker of a run longer than one block over the whole run, down to 1/(run length), and the same record reads 3.04 µV against 2.58 µV at 125 S/s, so below 125 S/s the flicker sets the noise. Runs of one block or less draw the same noise to the last bit, and no figure of the model bench moved.
 7. **SNR of the words.** The first estimate of the words' SNR took the noise from the mean of the windowed bins clear of DC, the tone and its harmonics, as the model's SNDR does. At 128 words those bins lie low in the band, where the sinc3 passes more noise than at its edge, so the estimate read the noise about 2.3 dB low and gave up to 6.7 dB more SNR than the shorted-input noise implies (101.5 against 94.8 dB at 10 S/s). The SNR now comes from a least-squares fit of the coherent tone and its second and third harmonics, with everything else but DC counted as noise.
+8. **Words on the transistor bitstream.** The agree bench passes the 512 bits of its whole-circuit run from cycle 16 to sdm_dec in Icarus at R = 64 (benches/sdm_dec_stream.sv). In the clean-clone CI run on commit 0a5a552 the five words at each corner matched the reference bit for bit and read +125.00 to +125.11 mV for the +125 mV input.
+9. **The digital block in the loop.** `make cosim` now runs sdm_logic, with sdm_dec at R = 64, and counts 512 cycles after the hand-over (756 cycles, 3,608 s of CPU, 4.77 s a cycle, no stop, no time reversal of the Icarus shim). The shortened search chose code 61 as before, the density of 0.3887 lies 0.08 % from the 0.3895 that the input and the trim of code 61 give, and the five words matched the cycle model of the decimator on the run's own decisions, RSTN and READY. The Icarus wrapper writes the words to a file between clock edges, because DOUT and DRDY have no analog load, and a test drives the wrapper in Icarus alone to hold its edge count to the cycle model.
