@@ -613,9 +613,9 @@ def dc_density(parameters, level, cycles, skip, count, reset_cycles=RESET_CYCLES
     return float(np.mean(bits[skip:skip + count]))
 
 
-def ones_counter(parameters):
+def ones_counter(parameters, noise=False, seed=model.SEED):
     """count_ones for the search: the model in CAL, running on from trial to trial."""
-    modulator = model.Modulator(parameters, noise=False)
+    modulator = model.Modulator(parameters, seed=seed, noise=noise)
     modulator.cal = 1
 
     def count_ones(code, wait, count):

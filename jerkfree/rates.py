@@ -13,6 +13,7 @@ import numpy as np
 
 from jerkfree import calibration, model
 from jerkfree.decimator import RATES, decimate, word
+from jerkfree.modelrun import ones_counter
 
 PARAMETER_FILE = "model_parameters_fulltrim.json"
 FULL_SCALE_V   = 0.5
@@ -196,16 +197,7 @@ def noise_figures(words, rate):
 
 def calibrated(parameters, seed=model.SEED):
     """Trim code from the start-up search on the noisy model in CAL."""
-    modulator = model.Modulator(parameters, seed=seed)
-    modulator.cal = 1
-
-    def count_ones(code, wait, count):
-        modulator.code = code
-        for _ in range(wait):
-            modulator.step(0.0)
-        return int(sum(modulator.step(0.0) for _ in range(count)))
-
-    code, _ = calibration.search(count_ones)
+    code, _ = calibration.search(ones_counter(parameters, noise=True, seed=seed))
     return code
 
 
