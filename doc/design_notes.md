@@ -108,7 +108,7 @@ In the clean-clone CI run on commit 0a5a552, on a quiet machine, the whole run t
 | 60 cal samples | 8.6 | 54.5 | about 2.5 minutes each |
 | logic, flow and the remaining block benches | 51.1 | 65.3 | started after the cal samples; swing1 (9 to 11 minutes) and the flow (12 minutes) end last |
 
-The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. cpu_budget stays in signoff/pending with this run's figure.
+The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. A second clean-clone run on commit 404048e, with the same benches on the same quiet machine, took 67.0 minutes. cpu_budget stays in signoff/pending with these figures.
 
 ## 4 Drawn core
 
