@@ -97,7 +97,7 @@ A calibration takes 98,818 cycles (193.0 ms at 512 kHz).
 
 ### 4.4 Decimator
 
-sdm_dec is a third-order cascaded integrator-comb filter on D mapped to ±1. The integrators run at CLKD and the combs once every R samples, with every register 48 bits wide in wrap-around arithmetic. For a power-of-two R the sum S of a word lies between −R³ and +R³, which needs 3·log2(R) + 2 bits, so 48 bits hold every rate. The word is S shifted to 24 bits (left at R = 64 and 128, right with the sign kept above), so ±0.5 V at the input maps to ±2^23. DOUT saturates at +2^23 − 1, because an input held at plus full scale would otherwise read as negative full scale. At R = 51,200 the shift is 24 bits and the gain R³/2^47 = 0.954, so full scale reads ±8,000,000. The rates are given in the table below. The droop at the band edge fs/(2R) is 11.77 dB at every rate, and the −3 dB frequency is 0.26 times the output rate.
+sdm_dec is a third-order cascaded integrator-comb filter on D mapped to ±1. The integrators run at CLKD and the combs once every R samples, with every register 48 bits wide in wrap-around arithmetic. For a power-of-two R the sum S of a word lies between −R³ and +R³, which needs 3·log2(R) + 2 bits, so 48 bits hold every rate. The word is S shifted to 24 bits (left at R = 64 and 128, right with the sign kept above), so ±0.5 V at the input maps to ±2^23. DOUT saturates at +2^23 − 1, because an input held at plus full scale would otherwise read as negative full scale. At R = 51,200 the shift is 24 bits and the gain R³/2^47 = 0.954, so full scale reads ±8,000,000. The rates are given in the table below. The droop at the band edge fs/(2R) is 11.77 dB at every rate, and the −3 dB frequency is 0.26 times the output rate, both computed from the filter's own taps by `make rates` (section 6.5).
 
 | RATE | R | output rate | band fs/(2R) | −3 dB frequency | shift of S | full scale |
 |---|---|---|---|---|---|---|
