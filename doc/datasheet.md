@@ -43,7 +43,7 @@ The decimator sdm_dec has the ports below. In the digital block sdm_logic it sha
 | D | input | bitstream, 1 for +1 and 0 for −1, sampled on the rising edge of CLKD |
 | READY | input | from sdm_cal, the filter runs while it is 1 |
 | RATE[2:0] | input | decimation R as in section 4.4, a static setting synchronous to CLKD |
-| DOUT[23:0] | output | two's-complement word, held between words, 0 in reset |
+| DOUT[23:0] | output | two's-complement word, held between words, 0 in reset and from a change of RATE until the next DRDY |
 | DRDY | output | 1 for one CLKD cycle with each new word |
 
 ## 3 Operating conditions
@@ -112,7 +112,7 @@ sdm_dec is a third-order cascaded integrator-comb filter on D mapped to ±1. The
 
 At 10 S/s the notches of the sinc3 fall on every multiple of 10 Hz, so 50 and 60 Hz mains are rejected together. The signal band of the modulator is 2 kHz, so the rates above 4 kS/s pass noise that the loop has not shaped away, and a sensor is read at the lowest rate that its bandwidth allows.
 
-While RSTN or READY is low the filter, its counter and DOUT are cleared. The first rising edge with READY high takes the first sample, and DOUT and DRDY change on the edge that takes the last sample of each block of R. The first three words after READY rises, after a reset or after a change of RATE are withheld, since a sinc3 needs three output periods to settle, so the first DRDY comes 4R samples after the first sample and every word with DRDY is valid. A change of RATE clears the filter on the edge that sees it, and that edge takes no sample. A released RSTN spends two edges in the synchroniser.
+While RSTN or READY is low the filter, its counter and DOUT are cleared. The first rising edge with READY high takes the first sample, and DOUT and DRDY change on the edge that takes the last sample of each block of R. The first three words after READY rises, after a reset or after a change of RATE are withheld, since a sinc3 needs three output periods to settle, so the first DRDY comes 4R samples after the first sample and every word with DRDY is valid. A change of RATE clears the filter and DOUT on the edge that sees it, and that edge takes no sample. A released RSTN spends two edges in the synchroniser.
 
 ## 5 Blocks
 
