@@ -5,7 +5,7 @@
 .subckt comparator VDD VSS YP YN PHC D DB
 
 * StrongARM, evaluates while PHC is high
-XM1  tail PHC  VSS  VSS sg13_lv_nmos w=1u   l=0.25u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
+XM1  tail PHC  VSS  VSS sg13_lv_nmos w=1u   l=0.25u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u $ tail, L = 0.25 um keeps the evaluation current and so the kickback moderate
 XM2  xp   YP   tail VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u $ input pair, small to limit kickback on the summer top plates
 XM3  xn   YN   tail VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 XM4  sp   sn   xp   VSS sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
@@ -24,7 +24,7 @@ XM11 xn   PHC  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.
 * steps. Without it the bench ramp at reltol 1e-4 decided two inputs of 0.29 mV
 * wrongly at tt, while reltol 1e-5 decided them rightly. The whole-circuit decks
 * run at 1e-3, so the load stays.
-XC1  sp   VSS  cap_cmim w=4u l=4u
+XC1  sp   VSS  cap_cmim w=4u l=4u $ 16 um2, about 25 fF
 XC2  sn   VSS  cap_cmim w=4u l=4u
 
 * buffers between the regeneration nodes and the latch

@@ -3,14 +3,14 @@
 * ------------------------------------------------------------------------------
 
 .subckt int1_sc_inv VDD VSS A Y
-XM1    Y     A     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
-XM2    Y     A     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
+XM1    Y     A     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u $ small logic, the switch gates it drives settle within a phase
+XM2    Y     A     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u $ twice the NMOS for even edges
 .ends int1_sc_inv
 
 .subckt int1_sc_nor2 VDD VSS A B Y
 XM1    Y     A     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
 XM2    Y     B     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
-XM3    X     A     VDD   VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u   pd=3.08u
+XM3    X     A     VDD   VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u   pd=3.08u $ series pull-up pair, each twice the inverter's PMOS
 XM4    Y     B     X     VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u   pd=3.08u
 .ends int1_sc_nor2
 
@@ -33,10 +33,10 @@ XCSP_1 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
 XCSP_2 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
 XCSP_3 TOPP  BOTP  cap_cmim w=20.36u l=20.36u
 XMP1   BOTP  GIN   INP   VSS  sg13_lv_nmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u $ input gate, 4x the first cut for 17 bits at mid-rail at ss_cold
-XMP2   BOTP  GINB  INP   VDD  sg13_lv_pmos w=16u   l=0.13u ng=2  as=5.44p  ad=3.04p  ps=33.36u  pd=16.76u
+XMP2   BOTP  GINB  INP   VDD  sg13_lv_pmos w=16u   l=0.13u ng=2  as=5.44p  ad=3.04p  ps=33.36u  pd=16.76u $ twice the NMOS, for an even on-resistance over 0.35 to 0.85 V
 XMP3   BOTP  GCAL  VCM   VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u $ CAL short, VCM is mid-rail too
 XMP4   BOTP  GCALB VCM   VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
-XMP5   TOPP  PH1E  VCMI  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XMP5   TOPP  PH1E  VCMI  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u $ top plate to VCMI (0.4 V), an NMOS alone; the early phase sets the sampling instant
 XMP6   TOPP  PH2E  SUMP  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP7   DACP  DB    VREFP VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u $ VREFP for D = 1
 XMP8   DACP  DB    VREFN VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
@@ -66,11 +66,11 @@ XMP13  OUTP  RSTB  VCM   VDD  sg13_lv_pmos w=8u    l=0.13u ng=1  as=2.72p  ad=2.
 
 * common-mode feedback, P side
 XCCP   OUTP  CMC   cap_cmim w=12.86u l=12.86u $ Cc, top plate on the output
-XCRP   CRTP  CRBP  cap_cmim w=6.27u  l=6.27u
-XMP14  CRBP  PH1   VCM   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
+XCRP   CRTP  CRBP  cap_cmim w=6.27u  l=6.27u $ Cr about 60 fF, a quarter of Cc, so each cycle removes about a fifth of a common-mode error
+XMP14  CRBP  PH1   VCM   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u $ CMFB switches carry only Cr
 XMP15  CRTP  PH1   CMB   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
 XMP16  CRBP  PH2   OUTP  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
-XMP17  CRBP  PH2B  OUTP  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMP17  CRBP  PH2B  OUTP  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u $ OUTP reaches 0.8 V, where the NMOS alone is nearly off at 1.08 V
 XMP18  CRTP  PH2   CMC   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
 
 * sampling branch, N side

@@ -7,7 +7,7 @@
 
 * input gates
 XM1   INP    PH1    platep VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u $ x1 swings 0.4 to 0.8 V, so both halves are needed at 1.08 V
-XM2   INP    PH1B   platep VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
+XM2   INP    PH1B   platep VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u $ twice the NMOS, for an even on-resistance over the swing of x1
 XM3   INN    PH1    platen VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
 XM4   INN    PH1B   platen VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
 
@@ -25,13 +25,13 @@ XM12  topn   PH2    SUMN   VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p 
 
 * reset
 XM13  rstb   RSTI   VSS    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.1u pd=1.1u $ first inverter on the control input
-XM14  rstb   RSTI   VDD    VDD   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XM14  rstb   RSTI   VDD    VDD   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u $ twice the NMOS for even edges
 XM15  rst    rstb   VSS    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.1u pd=1.1u
 XM16  rst    rstb   VDD    VDD   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
-XM17  SUMP   rst    VCMI   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
+XM17  SUMP   rst    VCMI   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u $ reset switch, has all of RSTI to settle
 XM18  SUMN   rst    VCMI   VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XM19  OUTP   rst    VCM    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
-XM20  OUTP   rstb   VCM    VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
+XM20  OUTP   rstb   VCM    VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u $ twice the NMOS; at 0.6 V both halves are needed at 1.08 V
 XM21  OUTN   rst    VCM    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XM22  OUTN   rstb   VCM    VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
 XM40  CMC    rst    CMB    VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.1u pd=1.1u $ holds CMC at its replica while the outputs are pinned

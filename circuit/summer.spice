@@ -7,11 +7,11 @@
 
 * input plates to the signals
 XM1   INP    PH1    bup    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
-XM2   INP    PH1B   bup    VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
+XM2   INP    PH1B   bup    VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u $ twice the NMOS, for an even on-resistance at mid-rail
 XM3   INN    PH1    bun    VSS   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=1.6u pd=1.6u
 XM4   INN    PH1B   bun    VDD   sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
 XM5   X1P    PH1    b1p    VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u $ twice the u gate, for the 0.48 and 0.96 pF plates
-XM6   X1P    PH1B   b1p    VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
+XM6   X1P    PH1B   b1p    VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u $ twice the NMOS, for an even on-resistance at mid-rail
 XM7   X1N    PH1    b1n    VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u
 XM8   X1N    PH1B   b1n    VDD   sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=4.6u pd=4.6u
 XM9   X2P    PH1    b2p    VSS   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=2.6u pd=2.6u

@@ -3,21 +3,21 @@
 * ------------------------------------------------------------------------------
 
 .subckt trim_inv VDD VSS A Y
-XM1    Y     A     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
-XM2    Y     A     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
+XM1    Y     A     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u $ small logic, the trim inputs hold still within a search step
+XM2    Y     A     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u $ twice the NMOS for even edges
 .ends trim_inv
 
 .subckt trim_nand2 VDD VSS A B Y
-XM1    Y     A     X     VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
+XM1    Y     A     X     VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u $ series NMOS, twice the inverter's
 XM2    X     B     VSS   VSS  sg13_lv_nmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
-XM3    Y     A     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
+XM3    Y     A     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u $ parallel pull-up, as wide as each series NMOS
 XM4    Y     B     VDD   VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0.204p ps=1.88u   pd=1.88u
 .ends trim_nand2
 
 .subckt trim_nor2 VDD VSS A B Y
 XM1    Y     A     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
 XM2    Y     B     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
-XM3    X     A     VDD   VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u   pd=3.08u
+XM3    X     A     VDD   VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u   pd=3.08u $ series pull-up pair, each twice the inverter's PMOS
 XM4    Y     B     X     VDD  sg13_lv_pmos w=1.2u  l=0.13u ng=1  as=0.408p ad=0.408p ps=3.08u   pd=3.08u
 .ends trim_nor2
 
@@ -53,11 +53,11 @@ XI24   VDD VSS ZERO4 ZEROB4 trim_inv
 
 * tap select and shared plates, P side
 XMP1   TAPP  SIGNB VTN   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u $ VTN for TSIGN = 0
-XMP2   TAPP  SIGNX VTN   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+XMP2   TAPP  SIGNX VTN   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u $ twice the NMOS, for an even on-resistance near VCM
 XMP3   TAPP  SIGNX VTP   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 XMP4   TAPP  SIGNB VTP   VDD  sg13_lv_pmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMP5   BOTP  PH1   VCM   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-XMP6   BOTP  PH1B  VCM   VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
+XMP5   BOTP  PH1   VCM   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u $ shared bottom-plate switch, carries up to 63 units (1.75 pF)
+XMP6   BOTP  PH1B  VCM   VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u $ twice the NMOS
 XMP7   BOTP  PH2   TAPP  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMP8   BOTP  PH2B  TAPP  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP9   TOPP  PH1E  VCMI  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
@@ -67,7 +67,7 @@ XCWP2  TOPP  VSS   cparasitic c=20f $ 100 um of wire along the array
 
 * binary units, P side
 XMP11  UTP0  MAG0  TOPP  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u $ top plate joins only while active
-XMP12  UBP0  MAGB0 BOTP  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+XMP12  UBP0  MAGB0 BOTP  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u $ bottom plate of a bit, a PMOS alone as BOTP stays within 23 mV of VCM; 1 um to bit 3, doubled for bits 4 and 5
 XMP13  UTP0  MAGB0 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u $ holds an idle top plate at VCMI
 XMP14  UTP1  MAG1  TOPP  VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
 XMP15  UBP1  MAGB1 BOTP  VDD  sg13_lv_pmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
@@ -86,7 +86,7 @@ XMPZ4B  UBP4  ZEROB4 VCM  VDD  sg13_lv_pmos w=0.6u  l=0.13u ng=1  as=0.204p ad=0
 XMP26  UTP5  MAG5  TOPP  VSS  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
 XMP27  UBP5  MAGB5 BOTP  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u   pd=8.68u
 XMP28  UTP5  MAGB5 VCMI  VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1  as=0.102p ad=0.102p ps=1.28u   pd=1.28u
-XCP0_0 UTP0  UBP0  cap_cmim w=4.25u  l=4.25u
+XCP0_0 UTP0  UBP0  cap_cmim w=4.25u  l=4.25u $ unit, 27.8 fF: 22.5 mV a side against the 2.5 pF of Cs1 gives 0.5 mV at the input (row trim_step)
 XCP1_0 UTP1  UBP1  cap_cmim w=4.25u  l=4.25u
 XCP1_1 UTP1  UBP1  cap_cmim w=4.25u  l=4.25u
 XCP2_0 UTP2  UBP2  cap_cmim w=4.25u  l=4.25u

@@ -311,16 +311,17 @@ the CI run given in the datasheet.
      - comparator_offset deck inside bench ``model`` at every corner.
    * - M4
      - minor
-     - Read after the CI run at the operating point of the ota1 deck
-       (outputs at 0.600 V), the NMOS sinks and CMC devices of ota1 sit 13
-       to 29 mV below their saturation voltage at every corner, and the
-       NMOS cascodes 47 mV below at ff_hot, on fold nodes of 0.26 to
-       0.31 V.
-     - None yet. A higher VCN with wider sinks would give the stack its
-       margin, but every ota1-based run would have to be repeated. No row
-       fails (gain 70.6 dB at worst).
+     - Read at the operating point of the ota1 deck with the outputs at
+       rest, the NMOS sinks, CMC devices and sink cascodes of ota1 sit up
+       to 35 mV below their saturation voltage at every corner, on fold
+       nodes of 0.20 to 0.38 V. At 140 mV a side the output cascodes fall
+       87 mV below at ff_hot.
+     - None yet. A replica cascode bias with wider sinks of lower vdsat
+       would give the stack its margin; a resize alone did not (design
+       notes, section 9 item 4). No row fails (ota1_gain 72.5 dB at worst,
+       ff_hot).
      - Bench ``ota1`` (rows ``ota1_gain`` and ``ota1_pm``) at every corner.
-       The device table is in the design notes, section 2.1.
+       The device table is in the design notes, section 2.1 item 13.
 
 5 Review of the signed-off modulator
 ====================================

@@ -41,7 +41,21 @@ Each entry is a failure met while the modulator was built (transistors, drawn co
 10. With the CMC devices at the sinks' 16 µm length, trim_vcmi reached 423 mV at ss_cold and trim_vcmi_shift 5.2 mV at ff_hot. About 1540 µm² of gate on CMC, against the 250 fF CMFB capacitors, weakens the switched-capacitor CMFB. XM12 and XM13 are now 24/8 µm (the same ratio to the IB diode), which gives 399.9 to 402.3 mV and a shift of at most 0.78 mV.
 11. With mismatch, every TSIGN = 0 weight came out a few percent high and every TSIGN = 1 weight as much low, in proportion to the front-end offset (sample 13 on the first-cut ota1: 0.67 steps on bit 5, bench trim with 20 samples at tt). The top plate of an active trim unit moves from VCMI to the summing node, so it also carries the OTA's own offset, about 0.71 steps on bit 5 for each mV. The trim stays monotonic, with a kink at code 32. The resized ota1 cut the offset sigma from 0.39 to 0.08 mV (0.15 mV at ss_cold, bench offset), and the worst weight error over 20 samples fell to 0.124.
 12. After reset the OTA input common mode settles slowly (406.9 mV at cycle 11 and 399.7 mV at cycle 33 at ss_cold on the first-cut ota1), and a shortened trim order put 4.6 mV of that settling into trim_vcmi_shift. Code 0 is now the last state, and both common-mode readings are taken after cycle 33. The trim states start at cycle 5 with reltol 1e-4, which moves the figures by less than 1 µV and cuts a run from 160 s to about 105 s.
-13. **NMOS stack of ota1 at the edge of saturation.** An operating point of the ota1 deck (extracted ota1, schematic int1_sc, CMC set where the outputs sit at 0.600 V) was read device by device after the clean-clone CI run. The fold nodes sit at 0.26 V (ss_cold), 0.29 V (tt) and 0.31 V (ff_hot), which two NMOS devices share. The sinks (64/16 µm, 20 µA) and the CMC devices (24/8 µm) have a vds 13 to 29 mV below the PSP saturation voltage vdss at every corner (0.125 against 0.154 V at ss_cold), and the cascodes (32/1 µm) fall 13 mV below vdss at tt and 47 mV below at ff_hot. The gain row still holds (70.6 dB at worst, ff_hot, against 60), and the noise and settling rows hold, so no figure fails. The fix, a higher cascode bias VCN with wider sinks of lower vdsat, was not made, because every ota1, settle, trim, noise and whole-circuit run would have to be repeated.
+13. **NMOS stack of ota1 below saturation.** The NMOS side of ota1 stacks a sink, its cascode and the output cascode below an output at 0.6 V, and the sinks' drain sits at VCS less the Vgs of XM14, with VCS one diode (XM21) below VCN. Read device by device at the operating point of the ota1 deck in the integrating phase, outputs at rest with CMC bisected as the deck does, vds − vdss in mV is as below. The runs were `signoff sim signoff/modulator.toml ota1 --schematic` at each corner on commit 2af1940, then a copy of the deck's control block stopped at its last operating point and printing each device's ids, vds and the PSP vdss, run outside CI. They are on the schematic ota1, whose DC point the joined extraction shares.
+
+   | devices | ss_cold | tt | ff_hot |
+   |---|---|---|---|
+   | XM10, XM11 sinks (64/16 µm) | −35 | −23 | −7 |
+   | XM12, XM13 on CMC (24/8 µm) | −35 | −18 | +2 |
+   | XM14, XM15 sink cascodes (32/1 µm) | −2 | −15 | −27 |
+   | XM8, XM9 output cascodes (16/2 µm) | +318 | +189 | +51 |
+   | XM16 bias diode (32/16 µm) | −27 | −20 | −12 |
+   | XM17 bias cascode (9/1 µm) | +156 | +49 | −51 |
+   | XM4, XM5 PMOS sources (32/8 µm) | +35 | +56 | +81 |
+   | fold nodes FP, FN (V) | 0.20 | 0.28 | 0.38 |
+   | ota1_gain, same runs (dB) | 75.4 | 75.0 | 72.5 |
+
+   The sinks, the CMC devices and the sink cascodes run below vdss at every corner, and so does the bias diode that they copy, so the sink current still follows IB. No row fails: the gain rows above hold against 60 dB, and the gain at ±200 mV a side, the noise and the settling hold. Section 9 item 4 gives the reading at swing and a resize that did not help. The fix, a replica cascode bias that tracks threshold and current with wider sinks of lower vdsat, was not made. The logs of these runs carry OSDI debug warnings from r3_cmc that V(i1,c) exceeds vmax on XR1 to XR3 of ota1. The kit leaves vmax at 9.9e9 V, so they come from Newton iterates during the gmin stepping of each operating point, not from the solution.
 
 ### 2.2 ota2, int2_sc and summer
 
@@ -93,7 +107,7 @@ The hand-over deck now holds 8 cycles of RSTI and search steps of 4 cycles (616 
 
 With the model built, every CI run holds eight whole-circuit runs (mod_dc and agree at three corners, handover and supply), as the plan foresaw. In the clean-clone CI run of the datasheet's section 6 they all started first and ran side by side on the 8 cores, at 3.05 to 3.44 s a cycle, so mod_dc took 27 to 30 minutes of CPU, agree 29 to 32 and handover 33. The 60 cal samples (about 2 minutes each, mostly the trim deck), the three model benches (about 5 minutes each) and the offset and trim benches could only start after them. The rows of modulator.toml took 48 minutes, its three planted faults 4.6 minutes, and the whole run 55 minutes with 391 minutes of user time. The cal bench replaced the offset bench's 60 samples and the trim bench's 10, since its trim deck gives the offset, the step and the weights of every sample, so the sample rows offset_span, offset_sigma, trim_step_samples and trim_weights_samples now hold 20 samples at every corner at no extra cost. The budget of 1.6 s a cycle and the 30 minutes of CI stay out of reach, and cpu_budget stays in signoff/pending with these figures.
 
-After the block benches moved to the loop's conditions, the clean-clone CI run on commit 04e79fe took 67.5 minutes. signoff started the model, agree, noise and settle benches before mod_dc and the hand-over run, so the hand-over run (616 cycles at 3.21 s a cycle, four stops) began about 15 minutes in and set the end of the run together with the swing benches (4.5 to 9 minutes a corner) and the 60 cal samples. The whole-circuit benches have time-outs of 65 (mod_dc), 70 (handover) and 75 minutes (agree), about twice their measured times.
+After the block benches moved to the loop's conditions, the clean-clone CI run on commit 04e79fe took 67.5 minutes. signoff started the model, agree, noise and settle benches before mod_dc and the hand-over run, so the hand-over run (616 cycles at 3.21 s a cycle, four stops) began about 15 minutes in and set the end of the run together with the swing benches (4.5 to 9 minutes a corner) and the 60 cal samples.
 
 signoff starts the benches in the order of the locked rows (model, agree, noise, settle, the OTA and bias benches, mod_dc, handover, supply, the cal samples, then the project's rows), so the hand-over run cannot be moved first by the order of the configuration. The whole circuit now runs once a corner: the agree bench simulates mod_dc.sp first and writes its bits and charge probe to its run folder, and the mod_dc and supply benches of the same corner wait for that record and judge it (jerkfree/wholerun.py, `--reuse agree`). A bench run alone by `signoff sim` finds no such folder and simulates the deck itself. The waiting benches hold signoff slots without using a core, so `make test` gives signoff four slots beyond the cores (`-j`). The mod_dc deck carries the supply's charge probe, and the supply row reads it over the same cycles 16 to 79 of the same +1/4 full-scale input that the supply deck used. The agree run at tt was chosen over the hand-over run for it because it ends earlier and runs at the supply deck's own input.
 
@@ -108,7 +122,7 @@ In the clean-clone CI run on commit 0a5a552, on a quiet machine, the whole run t
 | 60 cal samples | 8.6 | 54.5 | about 2.5 minutes each |
 | logic, flow and the remaining block benches | 51.1 | 65.3 | started after the cal samples; swing1 (9 to 11 minutes) and the flow (12 minutes) end last |
 
-The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. A second clean-clone run on commit 404048e, with the same benches on the same quiet machine, took 67.0 minutes. cpu_budget stays in signoff/pending with these figures.
+The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. A second clean-clone run on commit 404048e, with the same benches on the same quiet machine, took 67.0 minutes. cpu_budget stays in signoff/pending with these figures. The time-out of each command bench in modulator.toml is about twice its time in these two runs: agree 110 minutes (45 to 54), handover 85 (37 to 42), mod_dc and supply 80 (27 to 38, most of it waiting for the agree run), model 60 (25 to 29), cal 10 a sample (2.5 to 4.3), flow 25 (11 to 12) and logic 12 (6).
 
 ## 4 Drawn core
 
