@@ -57,6 +57,8 @@ Each entry is a failure met while the modulator was built (transistors, drawn co
 
    The sinks, the CMC devices and the sink cascodes run below vdss at every corner, and so does the bias diode that they copy, so the sink current still follows IB. No row fails: the gain rows above hold against 60 dB, and the gain at ±200 mV a side, the noise and the settling hold. Section 9 item 4 gives the reading at swing and a resize that did not help. The fix, a replica cascode bias that tracks threshold and current with wider sinks of lower vdsat, was not made. The logs of these runs carry OSDI debug warnings from r3_cmc that V(i1,c) exceeds vmax on XR1 to XR3 of ota1. The kit leaves vmax at 9.9e9 V, so they come from Newton iterates during the gmin stepping of each operating point, not from the solution.
 
+14. **Fault patch on a commented line.** Adding the reason beside XMP2, XMP5 and XMP6 of trim.spice changed lines that the planted trim polarity fault's patch names or holds as context, so `git apply --check` refused it, and the fault would have failed to build rather than be caught. The patch was made again from the commented file with the same eight tap-select swaps, and every patch in tests/faults/ was checked to apply before the CI run.
+
 ### 2.2 ota2, int2_sc and summer
 
 1. NMOS cascodes at 0.5 µm held ota2 to 48 dB through drain-induced barrier lowering. They are now 1 µm with a higher gate bias (about 50 dB).
@@ -122,7 +124,7 @@ In the clean-clone CI run on commit 0a5a552, on a quiet machine, the whole run t
 | 60 cal samples | 8.6 | 54.5 | about 2.5 minutes each |
 | logic, flow and the remaining block benches | 51.1 | 65.3 | started after the cal samples; swing1 (9 to 11 minutes) and the flow (12 minutes) end last |
 
-The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. A second clean-clone run on commit 404048e, with the same benches on the same quiet machine, took 67.0 minutes. cpu_budget stays in signoff/pending with these figures. The time-out of each command bench in modulator.toml is about twice its time in these two runs: agree 110 minutes (45 to 54), handover 85 (37 to 42), mod_dc and supply 80 (27 to 38, most of it waiting for the agree run), model 60 (25 to 29), cal 10 a sample (2.5 to 4.3), flow 25 (11 to 12) and logic 12 (6).
+The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. A second clean-clone run on commit 404048e, with the same benches on the same quiet machine, took 67.0 minutes. cpu_budget stays in signoff/pending with these figures. The clean-clone run on commit a757477, with the same benches on the same quiet machine, took 77.0 minutes (68.5 for the rows of modulator.toml), with agree at 52.7 to 59.6 minutes, mod_dc at 39.3 to 45.5 and the hand-over run at 48.5. The time-out of each command bench in modulator.toml is about twice its longest time in these three runs: agree 110 minutes (45 to 60), handover 95 (37 to 49), mod_dc 90 and supply 80 (27 to 46, most of it waiting for the agree run), model 65 (25 to 33), noise 3 (1.1 to 1.4, timed in the a757477 run only), cal 10 a sample (2.4 to 4.3), flow 25 (10 to 12) and logic 12 (5 to 6). The run times of a757477 are the span from each run folder's command file to its last written file.
 
 ## 4 Drawn core
 
