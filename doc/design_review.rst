@@ -616,6 +616,6 @@ are in section 5. The other findings and their handling are below.
        that wait. The cal bench's trim deck was already the shortest that
        gives the offset, the step and all twelve weights.
      - Clean-clone CI with each run's share in the design notes, section 3.
-       On commit 0a5a552 the hand-over run started after 7 minutes and the
-       whole run took 72.9 minutes, so cpu_budget stays pending with that
-       figure.
+       On commit 0bce32f the hand-over run ran from minute 6 to minute 45
+       of the rows and the whole run took 67.8 minutes, so cpu_budget stays
+       pending with that figure.

@@ -124,7 +124,7 @@ In the clean-clone CI run on commit 0a5a552, on a quiet machine, the whole run t
 | 60 cal samples | 8.6 | 54.5 | about 2.5 minutes each |
 | logic, flow and the remaining block benches | 51.1 | 65.3 | started after the cal samples; swing1 (9 to 11 minutes) and the flow (12 minutes) end last |
 
-The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. A second clean-clone run on commit 404048e, with the same benches on the same quiet machine, took 67.0 minutes. cpu_budget stays in signoff/pending with these figures. The clean-clone run on commit a757477, with the same benches on the same quiet machine, took 77.0 minutes (68.5 for the rows of modulator.toml), with agree at 52.7 to 59.6 minutes, mod_dc at 39.3 to 45.5 and the hand-over run at 48.5. The time-out of each command bench in modulator.toml is about twice its longest time in these three runs: agree 110 minutes (45 to 60), handover 95 (37 to 49), mod_dc 90 and supply 80 (27 to 46, most of it waiting for the agree run), model 65 (25 to 33), noise 3 (1.1 to 1.4, timed in the a757477 run only), cal 10 a sample (2.4 to 4.3), flow 25 (10 to 12) and logic 12 (5 to 6). The run times of a757477 are the span from each run folder's command file to its last written file.
+The hand-over run started after 7 minutes, against about 27 and 41 minutes in the runs on commits e4e5d68 and 042a843, and no longer sets the end. The end is now set by the cal samples and then the swing1 benches and the flow, which signoff starts last because their rows come last. The model bench repeats the block decks (swing1, settle, trim, comparator_offset) that the block benches also run, about 30 minutes of CPU a corner in all, and sharing those runs the same way is the next step toward 30 minutes. A second clean-clone run on commit 404048e, with the same benches on the same quiet machine, took 67.0 minutes. cpu_budget stays in signoff/pending with these figures. The clean-clone run on commit a757477, with the same benches on the same quiet machine, took 77.0 minutes (68.5 for the rows of modulator.toml), with agree at 52.7 to 59.6 minutes, mod_dc at 39.3 to 45.5 and the hand-over run at 48.5. The run on commit 0bce32f took 67.8 minutes (59.7 for the rows), with whole-circuit cycles at 3.06 to 3.81 s against 4.72 to 5.48 s in the run on a757477, agree at 38.9 to 47.8 minutes and the hand-over run from minute 6.3 to 44.7; its figures in the results table are the same to the last digit as those of the run on 0a5a552. The time-out of each command bench in modulator.toml is about twice its longest time in these four runs: agree 120 minutes (39 to 60), handover 95 (37 to 49), mod_dc 90 and supply 80 (25 to 46, most of it waiting for the agree run), model 65 (21 to 33), noise 3 (0.9 to 1.4, timed in the runs on a757477 and 0bce32f only), cal 10 a sample (1.6 to 4.7), flow 30 (10 to 14) and logic 15 (5 to 7). The run times of a757477 and 0bce32f are the span from each run folder's command file to its last written file.
 
 ## 4 Drawn core
 
